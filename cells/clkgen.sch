@@ -171,26 +171,65 @@ C {devices/lab_pin.sym} 1620 -90 0 0 {name=l121 sig_type=std_logic lab=fa1,fb1,f
 C {devices/lab_pin.sym} 1580 -60 0 0 {name=l122 sig_type=std_logic lab=d3a1,d3b1,d3a2,d3b2}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 -60 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {boost-phase drivers on VDD} 2000 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -900 0 0 {name=Mbst1p[1:0] L=0.5 W=4 nf=1 mult=1 spiceprefix=X model=pfet_g5v0d10v5}
-C {devices/lab_pin.sym} 2020 -930 0 0 {name=l125 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 -900 0 0 {name=l126 sig_type=std_logic lab=za,zb}
-C {devices/lab_pin.sym} 2020 -870 0 0 {name=l127 sig_type=std_logic lab=e1a,e1b}
-C {devices/lab_pin.sym} 2020 -900 0 0 {name=l128 sig_type=std_logic lab=VDD}
-T {w/l 4/0.5, 2/0.5} 2060 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -780 0 0 {name=Mbst1n[1:0] L=0.5 W=2 nf=1 mult=1 spiceprefix=X model=nfet_g5v0d10v5}
-C {devices/lab_pin.sym} 2020 -810 0 0 {name=l129 sig_type=std_logic lab=e1a,e1b}
-C {devices/lab_pin.sym} 1980 -780 0 0 {name=l130 sig_type=std_logic lab=za,zb}
+T {boost phases, active low inside fa1 and fb1 high} 2000 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -900 0 0 {name=Msense_n1[1:0] L=0.5 W=8 nf=1 mult=1 spiceprefix=X model=nfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2020 -930 0 0 {name=l125 sig_type=std_logic lab=sxa,sxb}
+C {devices/lab_pin.sym} 1980 -900 0 0 {name=l126 sig_type=std_logic lab=fa1,fb1}
+C {devices/lab_pin.sym} 2020 -870 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 -900 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {w/l 8/0.5: beats the latch from vclk 1.35 V} 2060 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -780 0 0 {name=Msense_n2[1:0] L=0.5 W=8 nf=1 mult=1 spiceprefix=X model=nfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2020 -810 0 0 {name=l129 sig_type=std_logic lab=sa,sb}
+C {devices/lab_pin.sym} 1980 -780 0 0 {name=l130 sig_type=std_logic lab=d3a1,d3b1}
 C {devices/lab_pin.sym} 2020 -750 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 -780 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -660 0 0 {name=Mbst2p[1:0] L=0.5 W=16 nf=1 mult=1 spiceprefix=X model=pfet_g5v0d10v5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -660 0 0 {name=Msense_p1[1:0] L=1 W=0.5 nf=1 mult=1 spiceprefix=X model=pfet_g5v0d10v5}
 C {devices/lab_pin.sym} 2020 -690 0 0 {name=l133 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 -660 0 0 {name=l134 sig_type=std_logic lab=e1a,e1b}
-C {devices/lab_pin.sym} 2020 -630 0 0 {name=l135 sig_type=std_logic lab=ba,bb}
+C {devices/lab_pin.sym} 1980 -660 0 0 {name=l134 sig_type=std_logic lab=sa,sb}
+C {devices/lab_pin.sym} 2020 -630 0 0 {name=l135 sig_type=std_logic lab=sxa,sxb}
 C {devices/lab_pin.sym} 2020 -660 0 0 {name=l136 sig_type=std_logic lab=VDD}
-T {w/l 16/0.5, 8/0.5: a few pF of boost caps} 2060 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -540 0 0 {name=Mbst2n[1:0] L=0.5 W=8 nf=1 mult=1 spiceprefix=X model=nfet_g5v0d10v5}
-C {devices/lab_pin.sym} 2020 -570 0 0 {name=l137 sig_type=std_logic lab=ba,bb}
-C {devices/lab_pin.sym} 1980 -540 0 0 {name=l138 sig_type=std_logic lab=e1a,e1b}
-C {devices/lab_pin.sym} 2020 -510 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2020 -540 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {w/l 0.5/1: weak sense latch on VDD} 2060 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -540 0 0 {name=Msense_p2[1:0] L=1 W=0.5 nf=1 mult=1 spiceprefix=X model=pfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2020 -570 0 0 {name=l137 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 -540 0 0 {name=l138 sig_type=std_logic lab=sxa,sxb}
+C {devices/lab_pin.sym} 2020 -510 0 0 {name=l139 sig_type=std_logic lab=sa,sb}
+C {devices/lab_pin.sym} 2020 -540 0 0 {name=l140 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -900 0 0 {name=Mgate_p[3:0] L=0.5 W=2 nf=1 mult=1 spiceprefix=X model=pfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2420 -930 0 0 {name=l141 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -900 0 0 {name=l142 sig_type=std_logic lab=za,sa,zb,sb}
+C {devices/lab_pin.sym} 2420 -870 0 0 {name=l143 sig_type=std_logic lab=na,na,nb,nb}
+C {devices/lab_pin.sym} 2420 -900 0 0 {name=l144 sig_type=std_logic lab=VDD}
+T {w/l 2/0.5: nand of phase and sensed phase} 2460 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -780 0 0 {name=Mgate_n1[1:0] L=0.5 W=2 nf=1 mult=1 spiceprefix=X model=nfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2420 -810 0 0 {name=l145 sig_type=std_logic lab=na,nb}
+C {devices/lab_pin.sym} 2380 -780 0 0 {name=l146 sig_type=std_logic lab=za,zb}
+C {devices/lab_pin.sym} 2420 -750 0 0 {name=l147 sig_type=std_logic lab=ga,gb}
+C {devices/lab_pin.sym} 2420 -780 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {w/l 2/0.5} 2460 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -660 0 0 {name=Mgate_n2[1:0] L=0.5 W=2 nf=1 mult=1 spiceprefix=X model=nfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2420 -690 0 0 {name=l149 sig_type=std_logic lab=ga,gb}
+C {devices/lab_pin.sym} 2380 -660 0 0 {name=l150 sig_type=std_logic lab=sa,sb}
+C {devices/lab_pin.sym} 2420 -630 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -660 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -900 0 0 {name=Mbst1p[1:0] L=0.5 W=4 nf=1 mult=1 spiceprefix=X model=pfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2820 -930 0 0 {name=l153 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 -900 0 0 {name=l154 sig_type=std_logic lab=na,nb}
+C {devices/lab_pin.sym} 2820 -870 0 0 {name=l155 sig_type=std_logic lab=e1a,e1b}
+C {devices/lab_pin.sym} 2820 -900 0 0 {name=l156 sig_type=std_logic lab=VDD}
+T {w/l 4/0.5, 2/0.5} 2860 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -780 0 0 {name=Mbst1n[1:0] L=0.5 W=2 nf=1 mult=1 spiceprefix=X model=nfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2820 -810 0 0 {name=l157 sig_type=std_logic lab=e1a,e1b}
+C {devices/lab_pin.sym} 2780 -780 0 0 {name=l158 sig_type=std_logic lab=na,nb}
+C {devices/lab_pin.sym} 2820 -750 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2820 -780 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -660 0 0 {name=Mbst2p[1:0] L=0.5 W=16 nf=1 mult=1 spiceprefix=X model=pfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2820 -690 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 -660 0 0 {name=l162 sig_type=std_logic lab=e1a,e1b}
+C {devices/lab_pin.sym} 2820 -630 0 0 {name=l163 sig_type=std_logic lab=ba,bb}
+C {devices/lab_pin.sym} 2820 -660 0 0 {name=l164 sig_type=std_logic lab=VDD}
+T {w/l 16/0.5, 8/0.5: 1 pF boost capacitors} 2860 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -540 0 0 {name=Mbst2n[1:0] L=0.5 W=8 nf=1 mult=1 spiceprefix=X model=nfet_g5v0d10v5}
+C {devices/lab_pin.sym} 2820 -570 0 0 {name=l165 sig_type=std_logic lab=ba,bb}
+C {devices/lab_pin.sym} 2780 -540 0 0 {name=l166 sig_type=std_logic lab=e1a,e1b}
+C {devices/lab_pin.sym} 2820 -510 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2820 -540 0 0 {name=l168 sig_type=std_logic lab=VSS}

@@ -1,0 +1,50 @@
+titrate-rail whole circuit: start-up, calibration and code steps
+.include $ROOT/spice/titrate_rail.spice
+.include $ROOT/build/rtl/sar_ctrl.spice
+
+.param tstep15=40u tstep0=47u tstep8=54u tend=62u
+
+* supplies and reference
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vvref vref_src 0 1.2
+rvref vref_src vref 500
+
+* 10 MHz clock and enable through their source impedance
+vclk clk_src 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 1u 0 1.001u {vddl})
+ren en_src en 50
+
+* code 0 before enable, then 15, 0 and 8
+vcode0 c0_src 0 pwl(0 0 {tstep8} 0 {tstep8+1n} 0)
+vcode1 c1_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0)
+vcode2 c2_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0)
+vcode3 c3_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0 {tstep8} 0 {tstep8+1n} {vddl})
+rcode0 c0_src c0 50
+rcode1 c1_src c1 50
+rcode2 c2_src c2 50
+rcode3 c3_src c3 50
+
+xrail en clk c0 c1 c2 c3 vref vout ready t0 t1 t2 t3 t4 vdd vddl 0 titrate_rail
+
+* gate driver load and the chip's logic behind the outputs
+cload vout 0 100p
+iload 0 vout {iload}
+xready ready 0 0 vddl vddl ready_b sky130_fd_sc_hd__inv_1
+xtrim0 t0 0 0 vddl vddl trim0_b sky130_fd_sc_hd__inv_1
+xtrim1 t1 0 0 vddl vddl trim1_b sky130_fd_sc_hd__inv_1
+xtrim2 t2 0 0 vddl vddl trim2_b sky130_fd_sc_hd__inv_1
+xtrim3 t3 0 0 vddl vddl trim3_b sky130_fd_sc_hd__inv_1
+xtrim4 t4 0 0 vddl vddl trim4_b sky130_fd_sc_hd__inv_1
+
+.tran 5n {tend}
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
+run
+wrdata rail.txt v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
+rusage totiter
+.endc
+.end

@@ -1,0 +1,103 @@
+"""Figures of the rail testbench, from the waveforms that it writes."""
+import argparse
+import sys
+
+import numpy as np
+
+from titrate.measure import (MeasureError, first_crossing, mean_over, settling_time,
+                             worst)
+
+PERIOD = 100e-9
+BAND = 0.05
+COLUMNS = ["vout", "ready", "en", "strobe", "i_vdd", "i_vddl", "code0", "code1", "code2", "code3"]
+
+
+def setting(code):
+    return -(2.75 + 0.1 * code)
+
+
+def read_wrdata(path, names):
+    """ngspice wrdata gives a time and a value column for every vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[1] < 2 * len(names):
+        raise MeasureError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected")
+    waves = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+def code_steps(waves, half, end):
+    """(time, code) for every code applied, and (end, None) to close the last window."""
+    bits = [waves[f"code{k}"] > half for k in range(4)]
+    code = sum(bit.astype(int) << k for k, bit in enumerate(bits))
+    changes = np.flatnonzero(np.diff(code)) + 1
+    steps = [(waves["time"][0], int(code[0]))]
+    steps += [(waves["time"][index], int(code[index])) for index in changes]
+    return steps + [(end, None)]
+
+
+def rail_figures(waves, end):
+    """Figures of one run; the run must reach end, where the last code window closes."""
+    time, vout = waves["time"], waves["vout"]
+    if time[-1] < end - PERIOD:
+        raise MeasureError(f"waveform ends at {time[-1]:.4g} s, before {end:.4g} s")
+    half = waves["en"].max() / 2
+    steps = code_steps(waves, half, min(end, time[-1]))
+    t_enable = first_crossing(time, waves["en"], half)
+    t_ready = first_crossing(time, waves["ready"], half)
+    t_strobe = first_crossing(time, waves["strobe"], half)
+    figures = {}
+
+    # search at code 8 before its first decision
+    before = mean_over(time, vout, t_strobe - 10 * PERIOD, t_strobe)
+    earlier = mean_over(time, vout, t_strobe - 30 * PERIOD, t_strobe - 20 * PERIOD)
+    figures["untrimmed8_mv"] = 1e3 * (before - setting(8))
+    figures["drift8_mv"] = 1e3 * (before - earlier)
+    figures["ready_us"] = 1e6 * (t_ready - t_enable)
+
+    # start-up into the first code's band
+    first_code = steps[0][1]
+    settled = settling_time(time, vout, setting(first_code), BAND, t_enable, steps[1][0])
+    figures["startup_us"] = 1e6 * max(t_ready - t_enable, settled)
+
+    # error over the last microsecond of every code window
+    errors = []
+    for (start, code), (stop, _) in zip(steps[:-1], steps[1:]):
+        if stop - 10 * PERIOD < t_ready:
+            raise MeasureError(f"code {code} window ends before READY")
+        level = mean_over(time, vout, stop - 10 * PERIOD, stop)
+        errors.append((code, 1e3 * (level - setting(code))))
+    figures["errors"] = errors
+    figures["error8_mv"] = worst(error for code, error in errors if code == 8)
+
+    # both supplies, after calibration, in the last code window
+    start = steps[-1][0] - 10 * PERIOD
+    supply = -(waves["i_vdd"] + waves["i_vddl"])
+    figures["supply_ua"] = 1e6 * mean_over(time, supply, start, steps[-1][0])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("wrdata")
+    parser.add_argument("--end", type=float, required=True, help="time at which the run ends, s")
+    args = parser.parse_args(argv)
+    try:
+        figures = rail_figures(read_wrdata(args.wrdata, COLUMNS), args.end)
+    except (MeasureError, ValueError) as error:
+        print(f"rail_figures: {error}", file=sys.stderr)
+        return 1
+    for code, error in figures.pop("errors"):
+        print(f"error_mv = {error:.3f}")
+        print(f"error_code{code}_mv = {error:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,9 +6,30 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all netlists rtl clean
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlists rtl
+.PHONY: all netlists rtl venv test rail-tt signoff clean
+
+all: netlists rtl venv
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+# the rail bench at typical, both loads, with its figures and a plot of VOUT and READY
+rail-tt: all
+	signoff sim signoff/rail.toml rail --corner tt
+	$(VENV)/bin/python -m titrate.plot_rail build/signoff/rail.sim.rail/spec/rail doc/rail_tt.png
+
+signoff: all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 netlists: $(NETLISTS)
 
@@ -18,7 +39,7 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
-rtl: build/rtl/sar_ctrl.spice
+rtl: build/rtl/sar_ctrl.spice build/rtl/sar_ctrl.vvp
 
 # yosys's abc hangs with a long TMPDIR
 build/rtl/sar_ctrl.json: rtl/sar_ctrl.sv rtl/synth.ys
@@ -28,6 +49,12 @@ build/rtl/sar_ctrl.json: rtl/sar_ctrl.sv rtl/synth.ys
 
 build/rtl/sar_ctrl.spice: build/rtl/sar_ctrl.json tools/cells_to_spice.py
 	$(PYTHON) tools/cells_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice --top sar_ctrl -o $@
+
+# gate-level netlist for d_cosim; icarus needs a timescale on the module
+build/rtl/sar_ctrl.vvp: build/rtl/sar_ctrl.json
+	(echo '`timescale 1ns/10ps'; cat build/rtl/sar_ctrl_syn.v) > build/rtl/sar_ctrl_ts.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_ctrl -o $@ build/rtl/sar_ctrl_ts.v \
+	  $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 
 clean:
 	rm -rf build

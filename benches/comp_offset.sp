@@ -3,15 +3,20 @@ vvddl vddl 0 {vddl}
 vvref vref_src 0 1.2
 rvref vref_src vref 500
 
-* output ramp moves the tap from about +10 to -10 mV in 10 us
-vout vout_src 0 pwl(0 -3.52 1u -3.52 11u -3.60)
+* the tap runs up from about -8 to +8 mV and back down, 50 us each way
+vout vout_src 0 pwl(0 -3.5917 2u -3.5917 52u -3.5283 53u -3.5283 103u -3.5917)
 rout vout_src vout 100
 xdiv vref vout vcmp 0 lsdiv
 
-* bias stand-in, 1 uA as the bias cell sinks it
+* a second divider on its own VREF gives the tap without the comparator's kickback
+vvref_copy vref_copy_src 0 1.2
+rvref_copy vref_copy_src vref_copy 500
+xdiv_copy vref_copy vout tap 0 lsdiv
+
 ibias ibias 0 1u
 
-vstrobe strobe_src 0 pulse(0 {vddl} 60n 1n 1n 49n 100n)
+* the search holds strobe high for one clock cycle, so it is high for 100 ns here
+vstrobe strobe_src 0 pulse(0 {vddl} 260n 1n 1n 99n 500n)
 rstrobe strobe_src strobe 50
 ven en_src 0 pwl(0 0 100n 0 101n {vddl})
 ren en_src en 50
@@ -21,13 +26,31 @@ xload out 0 0 vddl vddl load_out sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 1n 11u 0.5u
-meas tran t_flip when v(out)=0.9 fall=1
 
-* input just before the strobe edge that made the decision, ahead of its kickback
-let t_decide = 60n + floor((t_flip - 60n) / 100n) * 100n - 1n
-meas tran v_flip find v(vcmp) at=$&t_decide
-let offset = v_flip*1000
+* at the default reltol the latch decides on solver error within about 1 mV of its threshold
+option reltol=1e-4
+save v(out) v(tap)
+tran 1n 103u 0 10n
+
+* threshold of each ramp, midway between the tap at the last two strobe edges
+let first = 260n
+let period = 500n
+meas tran t_up when v(out)=0.9 rise=1 td=2u
+meas tran t_down when v(out)=0.9 fall=1 td=53u
+let edge_up = first + floor((t_up - first) / period) * period
+let edge_down = first + floor((t_down - first) / period) * period
+let before_up = edge_up - period
+let before_down = edge_down - period
+meas tran tap_up find v(tap) at=$&edge_up
+meas tran tap_up_before find v(tap) at=$&before_up
+meas tran tap_down find v(tap) at=$&edge_down
+meas tran tap_down_before find v(tap) at=$&before_down
+let threshold_up = (tap_up + tap_up_before) / 2
+let threshold_down = (tap_down + tap_down_before) / 2
+
+let offset = 500 * (threshold_up + threshold_down)
+let hysteresis = 1000 * (threshold_up - threshold_down)
 echo "offset_mv = $&offset"
+echo "hysteresis_mv = $&hysteresis"
 .endc
 .end

@@ -1,8 +1,10 @@
 titrate-rail whole circuit: start-up, calibration and code steps
 .include $ROOT/spice/titrate_rail.spice
-.include $ROOT/build/rtl/sar_ctrl.spice
+.include $ROOT/spice/sar_ctrl_cosim.spice
+.model sar_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
 
 .param tstep15=40u tstep0=47u tstep8=54u tend=62u
+.csparam tend={tend}
 
 * supplies and reference
 vvdd vdd 0 {vdd}
@@ -45,6 +47,7 @@ set num_threads=1
 save v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
 run
 wrdata rail.txt v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
+echo $&tend > rail_end.txt
 rusage totiter
 .endc
 .end

@@ -1,5 +1,6 @@
 """Figures of the rail testbench, from the waveforms that it writes."""
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -28,6 +29,15 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         waves[name] = data[:, 2 * index + 1]
     return waves
+
+
+def read_end(path):
+    """The run's end time, which the deck writes from its own parameter."""
+    try:
+        with open(path) as handle:
+            return float(handle.read().split()[0])
+    except (OSError, ValueError, IndexError) as error:
+        raise MeasureError(f"cannot read the end time from {path}: {error}") from error
 
 
 def code_steps(waves, half, end):
@@ -83,11 +93,11 @@ def rail_figures(waves, end):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("wrdata")
-    parser.add_argument("--end", type=float, required=True, help="time at which the run ends, s")
+    parser.add_argument("run_dir", help="folder with rail.txt and rail_end.txt from the deck")
     args = parser.parse_args(argv)
     try:
-        figures = rail_figures(read_wrdata(args.wrdata, COLUMNS), args.end)
+        end = read_end(os.path.join(args.run_dir, "rail_end.txt"))
+        figures = rail_figures(read_wrdata(os.path.join(args.run_dir, "rail.txt"), COLUMNS), end)
     except (MeasureError, ValueError) as error:
         print(f"rail_figures: {error}", file=sys.stderr)
         return 1

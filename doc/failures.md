@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. All were seen on schematics at the corner named.
+
+## clkgen
+
+- Phase pulses came out about 10 ns wide instead of 45 ns (tt). The gap-delay inverters at L = 4 um took about 10 ns each, so the non-overlap latch ate most of each half period. Fix: L = 1 um, which gives gaps of 2.2 to 4.8 ns over the three corners.
+- The flying-capacitor phases rose in 30 ns at VCLK 1.35 V (tt). A 240 um output PMOS on g5v0d10v5 has only about 0.35 V of overdrive there. Fix: 720 um PMOS and 240 um NMOS with a x4 taper, 4.5 ns (tt) and 9.6 ns (ss_cold) rise into 20 pF.
+- Rising phase edges lagged by 10 ns, so the gaps were 12 ns. The level shifters' 1/1 PMOS latch was too weak at VCLK 1.35 V. Fix: 10/0.5 pull-downs and a 2/0.5 latch.
+- The boost phases never switched. The sense latch's 0.5/1 PMOS on VDD beat a 2/1 NMOS driven from VCLK 1.35 V. Fix: 8/0.5 NMOS and 0.5/1 PMOS.
+
+## comparator
+
+- The latch showed a systematic offset of about 25 mV at its input (tt), favouring its last decision. Its outputs drove the SR latch directly, whose Miller load depends on the stored state. Fix: inverters between the latch and a NAND SR latch.
+
+## ldo
+
+- The class-AB replica read 10 to 14 times too much current, so the sink never engaged and the light-load phase margin was 38 to 40 degrees. A W = 0.5, L = 0.5 replica suffers DIBL at its 2.4 V drain-source voltage and the narrow-width effect. Fix: replica W = 2, L = 1 with a mirror gain of 4, giving 68 to 78 degrees at light load.
+- With 364 kohm of degeneration the loop's unity-gain frequency was 145 kHz and the start-up ramp about 1 V/us, because the input pair never slews. Fix: 170 kohm, giving 213 to 258 kHz and 1.12 V/us at ss_cold with at least 58.9 degrees of phase margin.
+
+## bias
+
+- pgood went high at VDD of about 1.0 V during a supply ramp. With the VDD side underpowered, every "good" input of the pgood gate defaulted high. Fix: the UVLO comparator now needs its PMOS stage to source for "good", and a current detector whose unpowered state is low was added.
+- pgood glitched at VDD of about 1.2 V while the start-up still pulled the bias node, because the comparator output floated. Fix: a "start-up done" input on the pgood gate.
+- The output current alternated by 30% between time steps at ss_cold with steady node voltages. Trapezoidal integration rang on the diode-loaded output. Fix: gear integration in the start-up testbench.
+- VDDL leakage with en low was 206 nA at ff_hot. Fix: L = 0.5 um on the 1.8 V inverters, now 0.6 nA.
+- The core current came out at 2.2 uA with a 39 kohm resistor sized for weak inversion, while the core runs in moderate inversion. Fix: 65 kohm.
+
+## pump
+
+- The p-well to deep n-well diode (diode_pw2nd_05v5 at its default series resistance) gave rounding-noise currents of tens of uA of either sign, so VOUT depended on the time step and start point (-3.44 to -4.6 V). Fix: rs_int = 0 on the instance.
+
+## rail
+
+- A 5 us slice of the whole rail with sar_ctrl as the kit's transistors took 300 s (tt), so a whole run would take about an hour. Fix: sar_ctrl runs as its gate-level netlist in d_cosim behind kit cells as transistors, 145 s for the same slice.

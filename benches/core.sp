@@ -3,6 +3,10 @@ titrate-rail core: load regulation and ripple at code 15, trim 16
 .csparam tload={tload}
 .csparam tend={tend}
 
+* looser than the defaults to halve the run time; figures are means over whole
+* clock periods, and a 5 us start-up slice moved by less than 3 mV
+.option reltol=3e-3 trtol=10 abstol=1e-10 chgtol=1e-13
+
 * supplies and reference
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
@@ -51,7 +55,7 @@ save v(vout) v(mark)
 run
 wrdata core.txt v(vout) v(mark)
 echo $&tload $&tend > core_times.txt
-rusage totiter
+rusage all
 .endc
 .tran 5n {tend}
 .end

@@ -6,6 +6,10 @@ titrate-rail whole circuit: start-up, calibration and code steps
 .param tstep15=40u tstep0=47u tstep8=54u tend=62u
 .csparam tend={tend}
 
+* looser than the defaults to halve the run time; figures are means over whole
+* clock periods, and a 5 us start-up slice moved by less than 3 mV
+.option reltol=3e-3 trtol=10 abstol=1e-10 chgtol=1e-13
+
 * supplies and reference
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
@@ -19,7 +23,7 @@ ven en_src 0 pwl(0 0 1u 0 1.001u {vddl})
 ren en_src en 50
 
 * code 0 before enable, then 15, 0 and 8
-vcode0 c0_src 0 pwl(0 0 {tstep8} 0 {tstep8+1n} 0)
+vcode0 c0_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0)
 vcode1 c1_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0)
 vcode2 c2_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0)
 vcode3 c3_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0 {tstep8} 0 {tstep8+1n} {vddl})
@@ -48,6 +52,6 @@ save v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) v(c0) v(c1) v(c2) v
 run
 wrdata rail.txt v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
 echo $&tend > rail_end.txt
-rusage totiter
+rusage all
 .endc
 .end

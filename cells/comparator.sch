@@ -63,15 +63,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -480 0 0 {name=Ccas model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 600 -510 0 0 {name=l40 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {10x10 um: holds vcas still} 660 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -360 0 0 {name=Cload[1:0] model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -360 0 0 {name=Cload[1:0] model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -390 0 0 {name=l42 sig_type=std_logic lab=dp,dn}
 C {devices/lab_pin.sym} 400 -330 0 0 {name=l43 sig_type=std_logic lab=VSS,VSS}
-T {16x16 um: soaks up the latch kick, 40 ns with the loads} 460 -370 0 0 0.2 0.2 {}
+T {22x22 um: soaks up the latch kick, 75 ns with the loads} 460 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -600 0 0 {name=Rloadp W=1 L=220 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -630 0 0 {name=l44 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 400 -570 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {w/l 1/220: 72 kohm, 0.36 V drop keeps the pair saturated near 0 V input} 460 -610 0 0 0.2 0.2 {}
+T {w/l 1/220: 72 kohm, 0.36 V for a gain of about 10} 460 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -480 0 0 {name=Rloadn W=1 L=220 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -510 0 0 {name=l47 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 400 -450 0 0 {name=l48 sig_type=std_logic lab=VSS}
@@ -106,30 +106,30 @@ C {devices/lab_pin.sym} 780 -380 0 0 {name=l67 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 -350 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -380 0 0 {name=l69 sig_type=std_logic lab=VSS}
 T {strongarm latch, pmos input} 1200 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=Mlatch_tail L=0.15 W=4 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=Mlatch_tail L=0.15 W=8 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} 1220 -930 0 0 {name=l70 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 1180 -900 0 0 {name=l71 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1220 -870 0 0 {name=l72 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l73 sig_type=std_logic lab=VDDL}
-T {w/l 4/0.15: fast decision} 1260 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -780 0 0 {name=Mlatch_in[1:0] L=0.5 W=4 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+T {w/l 8/0.15: fast decision} 1260 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -780 0 0 {name=Mlatch_in[1:0] L=1 W=8 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} 1220 -810 0 0 {name=l74 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1180 -780 0 0 {name=l75 sig_type=std_logic lab=dp,dn}
 C {devices/lab_pin.sym} 1220 -750 0 0 {name=l76 sig_type=std_logic lab=xp,xn}
 C {devices/lab_pin.sym} 1220 -780 0 0 {name=l77 sig_type=std_logic lab=VDDL}
-T {w/l 4/0.5: offset divided by the preamp gain} 1260 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -660 0 0 {name=Mlatch_p[1:0] L=0.15 W=2 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+T {w/l 8/1: 2.1 mV sigma before the preamp gain} 1260 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -660 0 0 {name=Mlatch_p[1:0] L=0.5 W=4 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} 1220 -690 0 0 {name=l78 sig_type=std_logic lab=xp,xn}
 C {devices/lab_pin.sym} 1180 -660 0 0 {name=l79 sig_type=std_logic lab=sn,sp}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l80 sig_type=std_logic lab=sp,sn}
 C {devices/lab_pin.sym} 1220 -660 0 0 {name=l81 sig_type=std_logic lab=VDDL}
-T {w/l 2/0.15} 1260 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -540 0 0 {name=Mlatch_n[1:0] L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+T {w/l 4/0.5: matched, not minimum} 1260 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -540 0 0 {name=Mlatch_n[1:0] L=0.5 W=2 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l82 sig_type=std_logic lab=sp,sn}
 C {devices/lab_pin.sym} 1180 -540 0 0 {name=l83 sig_type=std_logic lab=sn,sp}
 C {devices/lab_pin.sym} 1220 -510 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -540 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {w/l 1/0.15} 1260 -550 0 0 0.2 0.2 {}
+T {w/l 2/0.5} 1260 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -420 0 0 {name=Mreset[3:0] L=0.15 W=0.5 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 1220 -450 0 0 {name=l86 sig_type=std_logic lab=sp,sn,xp,xn}
 C {devices/lab_pin.sym} 1180 -420 0 0 {name=l87 sig_type=std_logic lab=clkb,clkb,clkb,clkb}

@@ -71,15 +71,15 @@ def rail_figures(waves, end):
 
     # start-up into the first code's band
     first_code = steps[0][1]
-    settled = settling_time(time, vout, setting(first_code), BAND, t_enable, steps[1][0])
+    settled = settling_time(time, vout, setting(first_code), BAND, t_enable, steps[1][0] - PERIOD)
     figures["startup_us"] = 1e6 * max(t_ready - t_enable, settled)
 
     # error over the last microsecond of every code window
     errors = []
     for (start, code), (stop, _) in zip(steps[:-1], steps[1:]):
-        if stop - 10 * PERIOD < t_ready:
+        if stop - 11 * PERIOD < t_ready:
             raise MeasureError(f"code {code} window ends before READY")
-        level = mean_over(time, vout, stop - 10 * PERIOD, stop)
+        level = mean_over(time, vout, stop - 11 * PERIOD, stop - PERIOD)
         errors.append((code, 1e3 * (level - setting(code))))
     figures["errors"] = errors
     figures["error8_mv"] = worst(error for code, error in errors if code == 8)

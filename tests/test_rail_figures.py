@@ -1,0 +1,58 @@
+import numpy as np
+import pytest
+
+from titrate.measure import MeasureError
+from titrate.rail_figures import COLUMNS, main, rail_figures, read_wrdata
+
+VDDL = 1.8
+END = 30e-6
+
+
+def synthetic_run(end=END, offset=0.0):
+    """EN at 1 us, strobe at 10 us, READY at 12 us, code 0 then 15 at 18 us and 8 at 24 us."""
+    time = np.linspace(0, end, 30001)
+    code = np.where(time < 18e-6, 0, np.where(time < 24e-6, 15, 8))
+    search = (time > 2e-6) & (time < 12e-6)
+    target = np.where(search, -3.55 + 0.02, -(2.75 + 0.1 * code)) + offset
+    vout = np.where(time < 1e-6, 0.0, target)
+    waves = {
+        "time": time,
+        "vout": vout,
+        "en": np.where(time > 1e-6, VDDL, 0.0),
+        "ready": np.where(time > 12e-6, VDDL, 0.0),
+        "strobe": np.where((time > 10e-6) & (time < 10.1e-6), VDDL, 0.0),
+        "i_vdd": np.full_like(time, -200e-6),
+        "i_vddl": np.full_like(time, -50e-6),
+    }
+    for bit in range(4):
+        waves[f"code{bit}"] = np.where((code >> bit) & 1, VDDL, 0.0)
+    return waves
+
+
+def test_figures_of_known_run():
+    figures = rail_figures(synthetic_run(offset=0.01), END)
+    assert figures["untrimmed8_mv"] == pytest.approx(30.0, abs=0.5)
+    assert figures["startup_us"] == pytest.approx(11.0, abs=0.01)
+    assert [code for code, _ in figures["errors"]] == [0, 15, 8]
+    assert all(error == pytest.approx(10.0, abs=0.1) for _, error in figures["errors"])
+    assert figures["supply_ua"] == pytest.approx(250.0, rel=1e-6)
+
+
+def test_error_sign_follows_output():
+    figures = rail_figures(synthetic_run(offset=-0.02), END)
+    assert figures["error8_mv"] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_truncated_run_fails():
+    waves = synthetic_run(end=20e-6)
+    with pytest.raises(MeasureError):
+        rail_figures(waves, END)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "rail.txt"
+    path.write_text("0 1 2\nnot numbers\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, COLUMNS)
+    (tmp_path / "rail_end.txt").write_text("3e-05\n")
+    assert main([str(tmp_path)]) == 1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {30 units from VREF to the tap} 60 -250 0 0 0.2 0.2 {}
+T {w/l 1/80: 26 kohm units, 1.5 uA over 119 units; 30 from VREF to the tap} 60 -250 0 0 0.2 0.2 {}
 T {89 units from the tap to VOUT, zero at -3.56 V} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=Rtop[29:0] W=1 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=p1 lab=VREF,upper[28:0]}

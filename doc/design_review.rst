@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R3
      - The first-cut comparator put a systematic offset of 3 to 10 mV on the divider tap, which is 12 to 40 mV at VOUT, from kickback into the 600 kohm tap.
      - serious
-     - Under work in the comparator.
-     - ``comp_offset`` prints the offset at every corner.
+     - Lvt cascodes between the input pair and its loads, and 1 pF on each preamplifier output. The systematic offset is now 0.03 mV or less at every corner (schematic, ``comp_offset`` without mismatch). The mismatch sigma is 1.51 mV at tt but 2.53 mV at ff_hot, over the 2 mV limit, and stays in the pending list.
+     - Row ``comp_offset``, 30 samples at every corner.
    * - R4
      - The pump's voltage gain is 0.99 rather than the 0.94 the ladder step assumes, so each code step is about 103 mV and codes 0 and 15 sit about 20 mV from their settings after a code-8 trim.
      - minor

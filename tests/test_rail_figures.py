@@ -30,7 +30,8 @@ def synthetic_run(end=END, offset=0.0):
 
 
 def test_figures_of_known_run():
-    figures = rail_figures(synthetic_run(offset=0.01), END)
+    figures, problems = rail_figures(synthetic_run(offset=0.01), END)
+    assert problems == []
     assert figures["untrimmed8_mv"] == pytest.approx(30.0, abs=0.5)
     assert figures["startup_us"] == pytest.approx(11.0, abs=0.01)
     assert [code for code, _ in figures["errors"]] == [0, 15, 8]
@@ -39,8 +40,16 @@ def test_figures_of_known_run():
 
 
 def test_error_sign_follows_output():
-    figures = rail_figures(synthetic_run(offset=-0.02), END)
+    figures, _ = rail_figures(synthetic_run(offset=-0.02), END)
     assert figures["error8_mv"] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_unsettled_start_leaves_startup_out():
+    waves = synthetic_run()
+    waves["vout"] = np.where(waves["time"] < 18e-6, waves["vout"] - 0.07, waves["vout"])
+    figures, problems = rail_figures(waves, END)
+    assert "startup_us" not in figures
+    assert problems and problems[0].startswith("startup_us")
 
 
 def test_truncated_run_fails():

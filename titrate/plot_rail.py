@@ -16,8 +16,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench_dir", help="a bench's run folder from signoff, holding one folder per run")
     parser.add_argument("png")
+    parser.add_argument("--runs", default="tt_*", help="pattern of run folders to plot")
     args = parser.parse_args(argv)
-    runs = sorted(glob.glob(os.path.join(args.bench_dir, "*", "rail.txt")))
+    runs = sorted(glob.glob(os.path.join(args.bench_dir, args.runs, "rail.txt")))
     if not runs:
         print(f"plot_rail: no rail.txt under {args.bench_dir}", file=sys.stderr)
         return 1

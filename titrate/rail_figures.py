@@ -51,7 +51,10 @@ def code_steps(waves, half, end):
 
 
 def rail_figures(waves, end):
-    """Figures of one run; the run must reach end, where the last code window closes."""
+    """Figures of one run, and the reasons for those that could not be measured.
+
+    The run must reach end, where the last code window closes.
+    """
     time, vout = waves["time"], waves["vout"]
     if time[-1] < end - PERIOD:
         raise MeasureError(f"waveform ends at {time[-1]:.4g} s, before {end:.4g} s")
@@ -59,20 +62,32 @@ def rail_figures(waves, end):
     steps = code_steps(waves, half, min(end, time[-1]))
     t_enable = first_crossing(time, waves["en"], half)
     t_ready = first_crossing(time, waves["ready"], half)
-    t_strobe = first_crossing(time, waves["strobe"], half)
-    figures = {}
+    figures, problems = {}, []
+
+    def measure(name, function):
+        try:
+            figures[name] = function()
+        except MeasureError as error:
+            problems.append(f"{name}: {error}")
 
     # search at code 8 before its first decision
-    before = mean_over(time, vout, t_strobe - 10 * PERIOD, t_strobe)
-    earlier = mean_over(time, vout, t_strobe - 30 * PERIOD, t_strobe - 20 * PERIOD)
-    figures["untrimmed8_mv"] = 1e3 * (before - setting(8))
-    figures["drift8_mv"] = 1e3 * (before - earlier)
+    def before_search():
+        t_strobe = first_crossing(time, waves["strobe"], half)
+        before = mean_over(time, vout, t_strobe - 10 * PERIOD, t_strobe)
+        earlier = mean_over(time, vout, t_strobe - 30 * PERIOD, t_strobe - 20 * PERIOD)
+        figures["drift8_mv"] = 1e3 * (before - earlier)
+        return 1e3 * (before - setting(8))
+
+    measure("untrimmed8_mv", before_search)
     figures["ready_us"] = 1e6 * (t_ready - t_enable)
 
-    # start-up into the first code's band
-    first_code = steps[0][1]
-    settled = settling_time(time, vout, setting(first_code), BAND, t_enable, steps[1][0] - PERIOD)
-    figures["startup_us"] = 1e6 * max(t_ready - t_enable, settled)
+    # start-up into the first code's band; none if it never settles in its window
+    def startup():
+        settled = settling_time(time, vout, setting(steps[0][1]), BAND, t_enable,
+                                steps[1][0] - PERIOD)
+        return 1e6 * max(t_ready - t_enable, settled)
+
+    measure("startup_us", startup)
 
     # error over the last microsecond of every code window
     errors = []
@@ -82,13 +97,12 @@ def rail_figures(waves, end):
         level = mean_over(time, vout, stop - 11 * PERIOD, stop - PERIOD)
         errors.append((code, 1e3 * (level - setting(code))))
     figures["errors"] = errors
-    figures["error8_mv"] = worst(error for code, error in errors if code == 8)
+    measure("error8_mv", lambda: worst(error for code, error in errors if code == 8))
 
     # both supplies, after calibration, in the last code window
-    start = steps[-1][0] - 10 * PERIOD
     supply = -(waves["i_vdd"] + waves["i_vddl"])
-    figures["supply_ua"] = 1e6 * mean_over(time, supply, start, steps[-1][0])
-    return figures
+    figures["supply_ua"] = 1e6 * mean_over(time, supply, steps[-1][0] - 10 * PERIOD, steps[-1][0])
+    return figures, problems
 
 
 def main(argv=None):
@@ -97,10 +111,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         end = read_end(os.path.join(args.run_dir, "rail_end.txt"))
-        figures = rail_figures(read_wrdata(os.path.join(args.run_dir, "rail.txt"), COLUMNS), end)
+        figures, problems = rail_figures(
+            read_wrdata(os.path.join(args.run_dir, "rail.txt"), COLUMNS), end)
     except (MeasureError, ValueError) as error:
         print(f"rail_figures: {error}", file=sys.stderr)
         return 1
+    # a figure that could not be measured is left out, so its row reads as unmeasured
+    for problem in problems:
+        print(f"rail_figures: not measured, {problem}", file=sys.stderr)
     for code, error in figures.pop("errors"):
         print(f"error_mv = {error:.3f}")
         print(f"error_code{code}_mv = {error:.3f}")

@@ -13,6 +13,10 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 
 - The latch showed a systematic offset of about 25 mV at its input (tt), favouring its last decision. Its outputs drove the SR latch directly, whose Miller load depends on the stored state. Fix: inverters between the latch and a NAND SR latch.
 
+- The divider tap showed kickback spikes of about 16 mV at each decision, a systematic offset of 4 to 7 mV (tt to ff_hot). The latch tail swings about 0.7 V at each strobe edge and kicks the preamplifier outputs, which reach the input through the pair's overlap and well junction. Because inp sits behind the divider's 590 kohm and inn is a hard ground, the common-mode kick became a differential input. Fix: lvt cascodes between the pair and its loads, with their gate bias tracking the loads, and 1 pF on each preamplifier output. The systematic offset is now 0.03 mV or less at every corner.
+- Near threshold the latch decided on solver error over about 1 mV at the default tolerance. Fix: reltol = 1e-4 in the offset testbench.
+- The first offset testbench referenced a second copy of the divider, whose own ratio mismatch leaked into the figure. Fix: the testbench reads the comparator's own input node 1 ns before each deciding edge.
+
 ## ldo
 
 - The class-AB replica read 10 to 14 times too much current, so the sink never engaged and the light-load phase margin was 38 to 40 degrees. A W = 0.5, L = 0.5 replica suffers DIBL at its 2.4 V drain-source voltage and the narrow-width effect. Fix: replica W = 2, L = 1 with a mirror gain of 4, giving 68 to 78 degrees at light load.
@@ -30,6 +34,10 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 
 - The p-well to deep n-well diode (diode_pw2nd_05v5 at its default series resistance) gave rounding-noise currents of tens of uA of either sign, so VOUT depended on the time step and start point (-3.44 to -4.6 V). Fix: rs_int = 0 on the instance.
 
+- A first start-point guess for the output assumed a gain of 0.94 and was 140 mV off, against an output time constant of about 0.6 us. Fix: -1.98 VCLK + 4.9 kohm x I.
+
 ## rail
 
 - A 5 us slice of the whole rail with sar_ctrl as the kit's transistors took 300 s (tt), so a whole run would take about an hour. Fix: sar_ctrl runs as its gate-level netlist in d_cosim behind kit cells as transistors, 145 s for the same slice.
+- The first whole-rail run reported its code-15 window as code 14, because the deck never raised CODE bit 0. The figure script decodes the applied code from the CODE waveforms, so the slip showed at once. Fix: bit 0 now follows the other bits.
+- One rail run took 55 minutes with default tolerances (tt, three runs side by side). Fix: reltol 3e-3, trtol 10 and looser absolute tolerances in the rail and core testbenches. A 5 us start-up slice took 84 s instead of 158 s and moved by less than 3 mV.

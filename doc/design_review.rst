@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - One rail run of 56 us with 1,700 BSIM4 instances takes 15 to 25 minutes, and seven side by side push CI past 30 minutes.
      - serious
      - A 5 us slice was timed first. With sar_ctrl as the kit's transistors it took 300 s, about an hour for a whole run, so sar_ctrl runs as its gate-level netlist in d_cosim (Icarus) behind kit cells as transistors at every input and output, 145 s for the slice.
-     - The rail bench's time per run is in the CI log (see below).
+     - The rail bench's time per run is printed by CI and recorded below.
    * - R1
      - Load regulation and ripple are binding on the extracted core, but the pump and drivers are still schematics, so the core bench reports a schematic figure that layout coupling could move past the ripple limit.
      - serious
@@ -87,3 +87,6 @@ Run time of the rail bench
 --------------------------
 
 The rail bench runs 62 us. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs.
+The solver tolerances of the rail and core testbenches are loosened (reltol 3e-3, trtol 10), which halved the time of a 5 us slice and moved it by less than 3 mV.
+
+In the run ``signoff run signoff/rail.toml`` on the 8-core CI machine, with all seven rail runs side by side, each rail run took 1414 to 1646 s of ngspice time (1463 to 1570 s at tt, 1606 to 1646 s at ss_cold), and the whole sign-off took 27.5 minutes. CI prints each run's time after sign-off. On a 2-core machine the same sign-off would take about four times as long.

@@ -34,9 +34,29 @@ The output comes from a two-stage cross-coupled negative charge pump whose clock
 
 ## Results
 
-Every figure below is from a simulation of schematics (no block is drawn yet) at the typical corner (tt, VDD 3.3 V, VDDL 1.8 V, 27 C), made by `signoff sim signoff/rail.toml BENCH --corner tt`. Figures at the other corners are printed by `signoff run` in CI.
+Every figure below comes from the schematics (no block is drawn yet) at the typical corner (tt, VDD 3.3 V, VDDL 1.8 V, 27 C), from the run `signoff run signoff/rail.toml`, which CI makes on every landing. The logic runs as its gate-level netlist in d_cosim behind the kit's cells as transistors. Errors are VOUT minus the code's setting, averaged over the last microsecond of each code window.
 
-RESULTS_TABLE
+| Figure | Bench | 2 uA | 20 uA | Limit |
+|---|---|---|---|---|
+| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | rail | 32.9 | 32.8 | 40 |
+| error at code 8 after trim (mV) | rail | 8.6 | -1.7 | +-50 |
+| error at code 8 before trim (mV) | rail | -186.5 | -102.9 | reported |
+| error at code 0 after start-up, then after 15 to 0 (mV) | rail | -6.2, -5.8 | 4.6, 4.9 | +-50 |
+| error at code 15 (mV) | rail | 25.8 | -7.4 | +-50 |
+| READY after EN (us) | rail | 30.5 | 30.5 | |
+
+| Figure | Bench | Value | Limit |
+|---|---|---|---|
+| supply current, both supplies, code 8, 10 uA (uA) | rail | 356.6 | 600 |
+| load regulation at code 15, 2 to 20 uA (mV) | core | 84.9 | 250 (stretch 120) |
+| ripple at 20 uA, code 15 (mV peak to peak) | core | 12.2 | 25 |
+| LDO phase margin at code 0 and code 15 (deg) | ldo_loop | 60.6, 65.9 | 45 |
+| bias start-up to pgood (us) | bias_start | 0.56 | 5 |
+| comparator offset sigma, 30 samples (mV) | comp_offset | 1.51 | 2 |
+
+At ss_cold the pump throws sporadic steps of 50 to 380 mV into VOUT, which breaks start-up, the error at code 8 and the ripple there. Those rows stand in `signoff/pending` with their figures. Load regulation and ripple are binding on the extracted core, and stay judged on schematics until the pump and drivers are drawn.
+
+![VOUT and READY at tt](doc/rail_tt.png)
 
 ## Layout of the repository
 

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ss_cold the output is still moving at the first strobe, so the MSB is decided early.
      - serious
      - LDO slew of at least 1 V/us at ss_cold. T_START counts from pgood.
-     - The rail bench prints ``drift8_mv``, how far VOUT moved in the 2 us before the first strobe. Rows ``startup``, ``error8`` and ``untrimmed8`` at ss_cold.
+     - The rail bench prints ``drift8_mv``, how far VOUT moved in the 2 us before the first strobe. Rows ``startup``, ``error8`` and ``untrimmed8`` at ss_cold. In the run ``signoff run signoff/rail.toml`` (schematic) the drift is under 0.03 mV at tt and ff_hot but 110 to 115 mV at ss_cold, so the case still fails there and ``error8`` is 62 to 96 mV. It stays open in the pending list.
    * - D9
      - The budgets disagreed on driver current, edge charge and droop.
      - minor
@@ -75,13 +75,18 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R3
      - The first-cut comparator put a systematic offset of 3 to 10 mV on the divider tap, which is 12 to 40 mV at VOUT, from kickback into the 600 kohm tap.
      - serious
-     - Lvt cascodes between the input pair and its loads, and 1 pF on each preamplifier output. The systematic offset is now 0.03 mV or less at every corner (schematic, ``comp_offset`` without mismatch). The mismatch sigma is 1.51 mV at tt but 2.53 mV at ff_hot, over the 2 mV limit, and stays in the pending list.
-     - Row ``comp_offset``, 30 samples at every corner.
+     - Lvt cascodes between the input pair and its loads, and 1 pF on each preamplifier output. The systematic offset is now 0.03 mV or less at every corner (schematic, ``comp_offset`` without mismatch). The mismatch sigma is 1.51 mV at tt but 2.53 mV at ff_hot, over the 2 mV limit. signoff draws its mismatch samples at tt only, so the ff_hot figure comes from a scratch run and stands in the pending list under its own key.
+     - Row ``comp_offset``, 30 samples at tt. Pending item ``comp_offset_ff_hot``.
    * - R4
      - The pump's voltage gain is 0.99 rather than the 0.94 the ladder step assumes, so each code step is about 103 mV and codes 0 and 15 sit about 20 mV from their settings after a code-8 trim.
      - minor
      - None yet. Drawn wiring will lower the gain, so the ladder step is revisited once the pump is extracted.
      - Row ``function`` (codes 0 and 15).
+   * - R5
+     - The non-overlap gap was checked at VCLK 1.35 V only. At VCLK 2.35 V and ss_cold it fell to 0.2 ns, the phases overlapped, and stage 2 returned charge to VOUT in steps of 50 to 380 mV.
+     - serious
+     - The vclk level shifters take a fast inverter of their own instead of the slow gap chain. Gaps are now 2.0 to 7.0 ns over corners and VCLK. The 7.0 ns at ss_cold and VCLK 1.35 V is past the plan's 5 ns. The plan's window cannot be held by a delay chain over the whole VCLK range without feedback from the driven phases.
+     - ``core`` bench ripple at every corner. Rows ``startup``, ``error8`` and ``function`` at ss_cold.
 
 Run time of the rail bench
 --------------------------

@@ -39,22 +39,22 @@ Every figure below comes from the schematics (no block is drawn yet) at the typi
 | Figure | Bench | 2 uA | 20 uA | Limit |
 |---|---|---|---|---|
 | start-up, EN to READY and VOUT within 50 mV of code 0 (us) | rail | 32.9 | 32.8 | 40 |
-| error at code 8 after trim (mV) | rail | 8.6 | -1.7 | +-50 |
-| error at code 8 before trim (mV) | rail | -186.5 | -102.9 | reported |
-| error at code 0 after start-up, then after 15 to 0 (mV) | rail | -6.2, -5.8 | 4.6, 4.9 | +-50 |
-| error at code 15 (mV) | rail | 25.8 | -7.4 | +-50 |
+| error at code 8 after trim (mV) | rail | 10.9 | 0.5 | +-50 |
+| error at code 8 before trim (mV) | rail | -184.5 | -100.0 | reported |
+| error at code 0 after start-up, then after 15 to 0 (mV) | rail | -5.8, -5.2 | 5.5, 5.8 | +-50 |
+| error at code 15 (mV) | rail | 25.2 | -4.2 | +-50 |
 | READY after EN (us) | rail | 30.5 | 30.5 | |
 
 | Figure | Bench | Value | Limit |
 |---|---|---|---|
-| supply current, both supplies, code 8, 10 uA (uA) | rail | 356.6 | 600 |
-| load regulation at code 15, 2 to 20 uA (mV) | core | 84.9 | 250 (stretch 120) |
-| ripple at 20 uA, code 15 (mV peak to peak) | core | 12.2 | 25 |
+| supply current, both supplies, code 8, 10 uA (uA) | rail | 340.7 | 600 |
+| load regulation at code 15, 2 to 20 uA (mV) | core | 87.9 | 250 (stretch 120) |
+| ripple at 20 uA, code 15 (mV peak to peak) | core | 14.7 | 25 |
 | LDO phase margin at code 0 and code 15 (deg) | ldo_loop | 60.6, 65.9 | 45 |
 | bias start-up to pgood (us) | bias_start | 0.56 | 5 |
 | comparator offset sigma, 30 samples (mV) | comp_offset | 1.51 | 2 |
 
-At ss_cold the pump throws sporadic steps of 50 to 380 mV into VOUT, which breaks start-up, the error at code 8 and the ripple there. Those rows stand in `signoff/pending` with their figures. Load regulation and ripple are binding on the extracted core, and stay judged on schematics until the pump and drivers are drawn.
+At ss_cold the output is still moving when the search takes its first decision, so the error at code 8 after trim is 62 mV (2 uA) and 96 mV (20 uA) there. Those rows stand in `signoff/pending` with their figures. Every other transistor row is met at tt, ss_cold and ff_hot. Load regulation and ripple are binding on the extracted core, and stay judged on schematics until the pump and drivers are drawn.
 
 ![VOUT and READY at tt](doc/rail_tt.png)
 

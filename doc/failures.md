@@ -9,6 +9,8 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - Rising phase edges lagged by 10 ns, so the gaps were 12 ns. The level shifters' 1/1 PMOS latch was too weak at VCLK 1.35 V. Fix: 10/0.5 pull-downs and a 2/0.5 latch.
 - The boost phases never switched. The sense latch's 0.5/1 PMOS on VDD beat a 2/1 NMOS driven from VCLK 1.35 V. Fix: 8/0.5 NMOS and 0.5/1 PMOS.
 
+- At ss_cold and VCLK 2.3 V the phases overlapped for a few ns and stage 2's cross-coupled NMOS pair returned charge to VOUT, so VOUT jumped by 50 to 380 mV every few microseconds (core testbench ripple 461 mV). The vclk shifters' second pull-down was driven from the first slow gap inverter, which sat on a Miller plateau while the latch PMOS grew stronger, so the shifter output hung and the falling phase ended late. The gaps had only been checked at VCLK 1.35 V. Fix: the pull-downs take their own fast inverter, the shifter latch is 3/0.5 and the gap inverters are 0.42/1.3. Gaps are now 2.0 to 7.0 ns over corners and VCLK 1.35 to 2.35 V, and the ss_cold ripple is 8.6 mV.
+
 ## comparator
 
 - The latch showed a systematic offset of about 25 mV at its input (tt), favouring its last decision. Its outputs drove the SR latch directly, whose Miller load depends on the stored state. Fix: inverters between the latch and a NAND SR latch.
@@ -41,3 +43,4 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - A 5 us slice of the whole rail with sar_ctrl as the kit's transistors took 300 s (tt), so a whole run would take about an hour. Fix: sar_ctrl runs as its gate-level netlist in d_cosim behind kit cells as transistors, 145 s for the same slice.
 - The first whole-rail run reported its code-15 window as code 14, because the deck never raised CODE bit 0. The figure script decodes the applied code from the CODE waveforms, so the slip showed at once. Fix: bit 0 now follows the other bits.
 - One rail run took 55 minutes with default tolerances (tt, three runs side by side). Fix: reltol 3e-3, trtol 10 and looser absolute tolerances in the rail and core testbenches. A 5 us start-up slice took 84 s instead of 158 s and moved by less than 3 mV.
+- At ss_cold the error at code 8 after trim is 62 mV (2 uA) and 96 mV (20 uA). VOUT still moves by 110 to 115 mV in the 2 us before the first strobe, so the MSB is decided before the output has settled. Not fixed yet: the settling at ss_cold (bias current 0.69 uA there, LDO start-up and pump) must be traced before T_START or the LDO's slew is changed.

@@ -94,4 +94,4 @@ Run time of the rail bench
 The rail bench runs 62 us. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs.
 The solver tolerances of the rail and core testbenches are loosened (reltol 3e-3, trtol 10), which halved the time of a 5 us slice and moved it by less than 3 mV.
 
-In the run ``signoff run signoff/rail.toml`` on the 8-core CI machine, with all seven rail runs side by side, each rail run took 1414 to 1646 s of ngspice time (1463 to 1570 s at tt, 1606 to 1646 s at ss_cold), and the whole sign-off took 27.5 minutes. CI prints each run's time after sign-off. On a 2-core machine the same sign-off would take about four times as long.
+In ``.ci/run`` on a clean clone on an 8-core machine, with all seven rail runs side by side, each rail run took 1194 to 1466 s of ngspice time (1260 to 1369 s at tt, 1336 to 1466 s at ss_cold, 1194 to 1236 s at ff_hot), and the whole sign-off took 24.5 minutes. CI prints each run's time after sign-off. On a 2-core machine the same sign-off would take about four times as long.

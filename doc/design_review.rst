@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Switch plus driver resistance of 1 kohm gives an RC of 20 ns against the 50 ns half period and load regulation past the stretch row.
      - minor
      - Switch plus driver under 500 ohm at ss_cold and VCLK 1.35 V.
-     - ``pump_char`` prints switch resistance (worst 213 ohm, ss_cold). Rows ``loadreg`` and ``loadreg_stretch``.
+     - ``pump_char`` prints switch resistance (schematic, worst 213 ohm at ss_cold). Rows ``loadreg`` and ``loadreg_stretch``.
    * - D4
      - A code step from 15 to 0 leaves about 540 pC on VCLK that the drivers alone drain in 3 to 8 us.
      - serious
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R5
      - The non-overlap gap was checked at VCLK 1.35 V only. At VCLK 2.35 V and ss_cold it fell to 0.2 ns, the phases overlapped, and stage 2 returned charge to VOUT in steps of 50 to 380 mV.
      - serious
-     - The vclk level shifters take a fast inverter of their own instead of the slow gap chain. Gaps are now 2.0 to 7.0 ns over corners and VCLK. The 7.0 ns at ss_cold and VCLK 1.35 V is past the plan's 5 ns. The plan's window cannot be held by a delay chain over the whole VCLK range without feedback from the driven phases.
+     - The vclk level shifters take a fast inverter of their own instead of the slow gap chain. Gaps are now 2.0 to 7.0 ns over corners and VCLK, from a clkgen testbench with an ideal VCLK source and 20 pF loads on the schematic, which is not kept in the project yet. The 7.0 ns at ss_cold and VCLK 1.35 V is past the plan's 5 ns. The plan's window cannot be held by a delay chain over the whole VCLK range without feedback from the driven phases.
      - ``core`` bench ripple at every corner. Rows ``startup``, ``error8`` and ``function`` at ss_cold.
 
 Run time of the rail bench

@@ -4,12 +4,12 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 
 ## clkgen
 
-- Phase pulses came out about 10 ns wide instead of 45 ns (tt). The gap-delay inverters at L = 4 um took about 10 ns each, so the non-overlap latch ate most of each half period. Fix: L = 1 um, which gives gaps of 2.2 to 4.8 ns over the three corners.
+- Phase pulses came out about 10 ns wide instead of 45 ns (tt). The gap-delay inverters at L = 4 um took about 10 ns each, so the non-overlap latch ate most of each half period. Fix: L = 1 um, which gave gaps of 2.2 to 4.8 ns over the three corners at VCLK 1.35 V in the same clkgen testbench.
 - The flying-capacitor phases rose in 30 ns at VCLK 1.35 V (tt). A 240 um output PMOS on g5v0d10v5 has only about 0.35 V of overdrive there. Fix: 720 um PMOS and 240 um NMOS with a x4 taper, 4.5 ns (tt) and 9.6 ns (ss_cold) rise into 20 pF.
 - Rising phase edges lagged by 10 ns, so the gaps were 12 ns. The level shifters' 1/1 PMOS latch was too weak at VCLK 1.35 V. Fix: 10/0.5 pull-downs and a 2/0.5 latch.
 - The boost phases never switched. The sense latch's 0.5/1 PMOS on VDD beat a 2/1 NMOS driven from VCLK 1.35 V. Fix: 8/0.5 NMOS and 0.5/1 PMOS.
 
-- At ss_cold and VCLK 2.3 V the phases overlapped for a few ns and stage 2's cross-coupled NMOS pair returned charge to VOUT, so VOUT jumped by 50 to 380 mV every few microseconds (core testbench ripple 461 mV). The vclk shifters' second pull-down was driven from the first slow gap inverter, which sat on a Miller plateau while the latch PMOS grew stronger, so the shifter output hung and the falling phase ended late. The gaps had only been checked at VCLK 1.35 V. Fix: the pull-downs take their own fast inverter, the shifter latch is 3/0.5 and the gap inverters are 0.42/1.3. Gaps are now 2.0 to 7.0 ns over corners and VCLK 1.35 to 2.35 V, and the ss_cold ripple is 8.6 mV.
+- At ss_cold and VCLK 2.3 V the phases overlapped for a few ns and stage 2's cross-coupled NMOS pair returned charge to VOUT, so VOUT jumped by 50 to 380 mV every few microseconds (core testbench ripple 461 mV). The vclk shifters' second pull-down was driven from the first slow gap inverter, which sat on a Miller plateau while the latch PMOS grew stronger, so the shifter output hung and the falling phase ended late. The gaps had only been checked at VCLK 1.35 V. Fix: the pull-downs take their own fast inverter, the shifter latch is 3/0.5 and the gap inverters are 0.42/1.3. Gaps are now 2.0 to 7.0 ns over corners and VCLK 1.35 to 2.35 V (schematic, a clkgen testbench with an ideal VCLK source that is not kept in the project yet), and the ss_cold ripple in the core testbench is 8.6 mV.
 
 ## comparator
 

@@ -23,13 +23,31 @@ rba bas ba 300
 rbb bbs bb 300
 
 vdd vdd 0 {vdd}
-xdut fa1 fb1 fa2 fb2 ba bb vout vdd 0 pump
+xdut fa1 fb1 fa2 fb2 ba bb vout mid vdd 0 pump
+
+* well junctions as placed beside the pump in the level above, deep n-well on vdd
+xpw1 mid vdd pwell_dnw area=500 perim=90
+xpw2 vout vdd pwell_dnw area=500 perim=90
+xdnw 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1560 perim=172
+
+* the same card as in spice/titrate_rail.spice, where it is defined inside titrate_core
+.subckt pwell_dnw a c area=1 perim=1
+djunction a c pwell_dnw_junction area={area} pj={perim}
+.model pwell_dnw_junction d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0
++ ik={2.08e-009/1e-12} ikr=0 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
++ trs=0 eg=1.17 xti=3.0 tref=30 tcv=0 gap1=0.000473 gap2=1110
++ ttt1=0 ttt2=0 tm1=0 tm2=0 lm=0 lp=0 wm=0 wp=0 xm=0 xoi=10000 xom=10000 xp=0 xw=0
+.ends pwell_dnw
 cload vout 0 100p
 iload 0 vout {iload}
 
 * start near the operating point to keep each case short
 .param guess={-1.98*vclk + 4.9k*iload}
-.ic v(vout)={guess} v(xdut.mid)={guess/2}
+.ic v(vout)={guess} v(mid)={guess/2}
 + v(xdut.ta1)={guess/2} v(xdut.tb1)={guess/2} v(xdut.ta2)={guess} v(xdut.tb2)={guess}
 + v(xdut.ga1)=0 v(xdut.gb1)=0 v(xdut.ga2)={guess/2} v(xdut.gb2)={guess/2}
 
@@ -50,7 +68,7 @@ foreach v 1.35 1.9 2.5
     alterparam vclk = $v
     alterparam load = $i
     reset
-    save vout xdut.mid xdut.ta1 xdut.tb1 xdut.ta2 xdut.tb2 xdut.ga1 xdut.gb1 xdut.ga2 xdut.gb2
+    save vout mid xdut.ta1 xdut.tb1 xdut.ta2 xdut.tb2 xdut.ga1 xdut.gb1 xdut.ga2 xdut.gb2
     + fa1 fb1 fa2 fb2 fa1s fb1s fa2s fb2s bas bbs vdd
     + vfa1#branch vfb1#branch vfa2#branch vfb2#branch vba#branch vbb#branch vdd#branch
     tran 0.1n 5u 0 0.5n
@@ -59,10 +77,10 @@ foreach v 1.35 1.9 2.5
     meas tran settle_{$tag}_{$i}u avg v(vout) from=3u to=4u
     meas tran ripple_{$tag}_{$i}u pp v(vout) from=4u to=5u
 
-    * gate oxide, gate to source and gate to drain of all twelve switches
+    * gate oxide of all twelve switches, to source and drain, and to the n-well of stage 2
     let oxide = vecmax(abs(v(xdut.tb1) - v(xdut.ta1)))
-    let oxide = max(oxide, vecmax(abs(v(xdut.tb1) - v(xdut.mid))))
-    let oxide = max(oxide, vecmax(abs(v(xdut.ta1) - v(xdut.mid))))
+    let oxide = max(oxide, vecmax(abs(v(xdut.tb1) - v(mid))))
+    let oxide = max(oxide, vecmax(abs(v(xdut.ta1) - v(mid))))
     let oxide = max(oxide, vecmax(abs(v(xdut.ga1))))
     let oxide = max(oxide, vecmax(abs(v(xdut.gb1))))
     let oxide = max(oxide, vecmax(abs(v(xdut.ga1) - v(xdut.ta1))))
@@ -71,11 +89,13 @@ foreach v 1.35 1.9 2.5
     let oxide = max(oxide, vecmax(abs(v(xdut.tb2) - v(xdut.ta2))))
     let oxide = max(oxide, vecmax(abs(v(xdut.tb2) - v(vout))))
     let oxide = max(oxide, vecmax(abs(v(xdut.ta2) - v(vout))))
-    let oxide = max(oxide, vecmax(abs(v(xdut.ga2) - v(xdut.mid))))
-    let oxide = max(oxide, vecmax(abs(v(xdut.gb2) - v(xdut.mid))))
+    let oxide = max(oxide, vecmax(abs(v(xdut.ga2) - v(mid))))
+    let oxide = max(oxide, vecmax(abs(v(xdut.gb2) - v(mid))))
     let oxide = max(oxide, vecmax(abs(v(xdut.ga2) - v(xdut.ta2))))
     let oxide = max(oxide, vecmax(abs(v(xdut.gb2) - v(xdut.tb2))))
     let oxide = max(oxide, vecmax(abs(v(xdut.ga2) - v(xdut.gb2))))
+    let oxide = max(oxide, vecmax(abs(v(xdut.ga2))))
+    let oxide = max(oxide, vecmax(abs(v(xdut.gb2))))
     if oxide > const.worst
       let const.worst = oxide
     end
@@ -83,10 +103,10 @@ foreach v 1.35 1.9 2.5
     * switch resistance, voltage across over the current in its flying capacitor
     * sample and window times below hold for the default gap and margin only
     if $i = 20
-      let rn1 = (v(xdut.mid) - v(xdut.ta1))*100/(v(fa1) + 1e-9)
+      let rn1 = (v(mid) - v(xdut.ta1))*100/(v(fa1) + 1e-9)
       let rp1 = v(xdut.ta1)*100/(v(fa1s) - v(fa1) + 1e-9)
       let rn2 = (v(vout) - v(xdut.tb2))*100/(v(fb2) + 1e-9)
-      let rp2 = (v(xdut.ta2) - v(xdut.mid))*100/(v(fa2s) - v(fa2) + 1e-9)
+      let rp2 = (v(xdut.ta2) - v(mid))*100/(v(fa2s) - v(fa2) + 1e-9)
       meas tran rn1_{$tag} find rn1 at=4.957u
       meas tran rp1_{$tag} find rp1 at=4.907u
       meas tran rn2_{$tag} find rn2 at=4.953u

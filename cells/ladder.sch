@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VREF}
+C {devices/iopin.sym} -400 -360 0 0 {name=p9 lab=en}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=sel0}
 C {devices/iopin.sym} -400 -540 0 0 {name=p3 lab=sel1}
 C {devices/iopin.sym} -400 -510 0 0 {name=p4 lab=sel2}
@@ -12,27 +13,40 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=sel3}
 C {devices/iopin.sym} -400 -450 0 0 {name=p6 lab=vtap}
 C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=VDDL}
 C {devices/iopin.sym} -400 -390 0 0 {name=p8 lab=VSS}
-T {string from VREF, 2 uA, 26 mV a segment} -400 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=Rtop W=1 L=75 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -630 0 0 {name=l9 sig_type=std_logic lab=VREF}
+T {cut from VREF while en is low} -400 -840 0 0 0.2 0.2 {}
+T {w/l 10/0.15, 2 fingers: about 0.5 kohm} -160 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -700 0 0 {name=Mcut L=0.15 W=10 nf=2 mult=1 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} -180 -730 0 0 {name=l100 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} -220 -700 0 0 {name=l101 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -180 -670 0 0 {name=l102 sig_type=std_logic lab=vref_on}
+C {devices/lab_pin.sym} -180 -700 0 0 {name=l103 sig_type=std_logic lab=VDDL}
+T {en inverter} -400 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=Menp L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} -180 -280 0 0 {name=l104 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -220 -250 0 0 {name=l105 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -180 -220 0 0 {name=l106 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -180 -250 0 0 {name=l107 sig_type=std_logic lab=VDDL}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -150 0 0 {name=Menn L=0.15 W=0.5 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -180 -180 0 0 {name=l108 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} -220 -150 0 0 {name=l109 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -180 -120 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 -150 0 0 {name=l111 sig_type=std_logic lab=VSS}
+T {string from VREF, 2 uA, 26 mV a segment, taps 0.704 to 1.094 V} -400 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=Rtop W=1 L=121.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -630 0 0 {name=l9 sig_type=std_logic lab=vref_on}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l10 sig_type=std_logic lab=t[16]}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {w/l 1/75: 49 mV above the top segment} 60 -610 0 0 0.2 0.2 {}
+T {w/l 1/121.2: 80 mV above the top segment with the switch} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=Rseg[15:0] W=1 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -480 0 0 {name=l12 sig_type=std_logic lab=t[16:1]}
 C {devices/lab_pin.sym} 0 -420 0 0 {name=l13 sig_type=std_logic lab=t[15:0]}
 C {devices/lab_pin.sym} -20 -450 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {w/l 1/40: 13 kohm unit, 26 mV at 2 uA} 60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=Rbot[27:0] W=1 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=l15 sig_type=std_logic lab=t[0],bottom[26:0]}
-C {devices/lab_pin.sym} 0 -270 0 0 {name=l16 sig_type=std_logic lab=bottom[26:0],bottom_end}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=Rbot W=1 L=1116.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -330 0 0 {name=l15 sig_type=std_logic lab=t[0]}
+C {devices/lab_pin.sym} 0 -270 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {w/l 1/40: 28 units of the bottom 0.735 V} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=Rtrim W=1 L=11 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -180 0 0 {name=l18 sig_type=std_logic lab=bottom_end}
-C {devices/lab_pin.sym} 0 -120 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {w/l 1/11: rest of the bottom resistor} 60 -160 0 0 0.2 0.2 {}
+T {w/l 1/1116.0: 0.704 V, so codes 0 and 15 sit evenly about the trimmed code 8 at 2 to 20 uA} 60 -310 0 0 0.2 0.2 {}
 T {select complements} 400 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=Minvp[3:0] L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} 420 -630 0 0 {name=l21 sig_type=std_logic lab=VDDL}

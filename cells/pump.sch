@@ -11,7 +11,10 @@ C {devices/iopin.sym} -400 -510 0 0 {name=p4 lab=fb2}
 C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=ba}
 C {devices/iopin.sym} -400 -450 0 0 {name=p6 lab=bb}
 C {devices/iopin.sym} -400 -420 0 0 {name=p7 lab=vout}
+C {devices/iopin.sym} -400 -330 0 0 {name=p10 lab=mid}
 C {devices/iopin.sym} -400 -390 0 0 {name=p8 lab=VDD}
+T {mid: stage-1 output and p-well, a port for the well diodes above} -380 -300 0 0 0.2 0.2 {}
+T {VDD: deep n-well tap only} -380 -280 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -360 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1[3:0] model=cap_mim_m3_1 W=30 L=83 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l10 lab=ta1}
@@ -60,12 +63,6 @@ C {devices/lab_pin.sym} 980 400 0 0 {name=l39 lab=ga1}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l40 lab=gb1}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l41 lab=VSS}
 T {restore W/L 2/0.5: only tops up the gate charge} 800 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1200 0 0 0 {name=D1 model=diode_pw2nd_05v5 area=500 perim="90 rs_int=0" spiceprefix=X}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l42 lab=mid}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l43 lab=VDD}
-T {p-well 25 x 20 um to DNW at VDD} 1200 -110 0 0 0.2 0.2 {}
-T {rs_int=0: the kit default of 981e-12 ohm breaks} 1200 -80 0 0 0.2 0.2 {}
-T {ngspice's precision and leaks tens of uA} 1200 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C5[3:0] model=cap_mim_m3_1 W=30 L=83 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l44 lab=ta2}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l45 lab=fa2}
@@ -82,22 +79,24 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l52 lab=tb2}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l53 lab=ta2}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l54 lab=vout}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l55 lab=vout}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 800 0 0 {name=M9 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 800 0 0 {name=M9 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l56 lab=mid}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l57 lab=ga2}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l58 lab=ta2}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M10 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 800 0 0 {name=M10 L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l60 lab=mid}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l61 lab=gb2}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l62 lab=tb2}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l64 lab=ga2}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l65 lab=bb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 800 0 0 {name=C8 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l65 lab=gb1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 800 0 0 {name=C8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 770 0 0 {name=l66 lab=gb2}
-C {devices/lab_pin.sym} 950 830 0 0 {name=l67 lab=ba}
+C {devices/lab_pin.sym} 950 830 0 0 {name=l67 lab=ga1}
+T {boost 11/11 um, driven from the stage-1 boost gates rather than ba and bb, so the plates see only |mid|} 800 710 0 0 0.2 0.2 {}
+T {the small size sets a swing of 0.64 to 0.72 VDD, which keeps the gates within 5.3 V of their n-well at VSS} 800 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1000 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 970 0 0 {name=l68 lab=mid}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l69 lab=gb2}
@@ -108,8 +107,5 @@ C {devices/lab_pin.sym} 1020 970 0 0 {name=l72 lab=mid}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l73 lab=ga2}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l74 lab=gb2}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/diode.sym} 1200 600 0 0 {name=D2 model=diode_pw2nd_05v5 area=500 perim="90 rs_int=0" spiceprefix=X}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l76 lab=vout}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l77 lab=VDD}
 T {stage 2: as stage 1, input mid, in anti-phase} 0 490 0 0 0.2 0.2 {}
-T {p-well of stage 2, at vout} 1200 490 0 0 0.2 0.2 {}
+T {W/L 60/0.5: 225 ohm at code 0, ss_cold and VDD 3.0 V with the smaller swing} 400 710 0 0 0.2 0.2 {}

@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 420 -270 0 1 {name=p37 lab=VDD}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=p38 lab=pbias}
 C {devices/lab_pin.sym} 420 -210 0 1 {name=p39 lab=nbias}
 C {devices/lab_pin.sym} 420 -240 0 1 {name=p40 lab=VDD}
-T {W/L 2/8: mirror, 1 uA} 470 -250 0 0 0.2 0.2 {}
+T {W/L 2/8: mirror, 0.7 to 1.7 uA over corners} 470 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -80 0 0 {name=MP2
 W=2
 L=8
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 420 50 0 1 {name=p45 lab=nbias}
 C {devices/lab_pin.sym} 380 80 0 0 {name=p46 lab=nbias}
 C {devices/lab_pin.sym} 420 110 0 1 {name=p47 lab=VSS}
 C {devices/lab_pin.sym} 420 80 0 1 {name=p48 lab=VSS}
-T {W/L 4/4: unit nmos, 1 uA} 470 70 0 0 0.2 0.2 {}
+T {W/L 4/4: unit nmos} 470 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 240 0 0 {name=MN2[3:0]
 W=4
 L=4
@@ -217,16 +217,16 @@ C {devices/lab_pin.sym} 380 240 0 0 {name=p50 lab=nbias}
 C {devices/lab_pin.sym} 420 270 0 1 {name=p51 lab=rsrc}
 C {devices/lab_pin.sym} 420 240 0 1 {name=p52 lab=VSS}
 T {4 units: K = 4} 470 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RCORE[3:0]
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RCORE
 W=1
-L=50
+L=203.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 370 0 1 {name=p53 lab=rsrc,rcore[2:0]}
-C {devices/lab_pin.sym} 400 430 0 1 {name=p54 lab=rcore[2:0],VSS}
+C {devices/lab_pin.sym} 400 370 0 1 {name=p53 lab=rsrc}
+C {devices/lab_pin.sym} 400 430 0 1 {name=p54 lab=VSS}
 C {devices/lab_pin.sym} 380 400 0 0 {name=p55 lab=VSS}
-T {sets 1 uA with K} 470 390 0 0 0.2 0.2 {}
+T {sets 1 uA at tt with K, rises with temperature} 470 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 560 0 0 {name=MOFFN
 W=0.42
 L=1
@@ -261,10 +261,30 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -430 0 1 {name=p60 lab=VDD,kick_chain[2:0]}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=p61 lab=en_hb}
-C {devices/lab_pin.sym} 820 -370 0 1 {name=p62 lab=kick_chain[2:0],kick}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=p61 lab=VSS}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=p62 lab=kick_chain[2:0],kick_top}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=p63 lab=VDD}
-T {L = 80 in series: weak pull-up} 870 -410 0 0 0.2 0.2 {}
+T {L = 80 in series: weak pull-up, gates held on} 870 -410 0 0 0.2 0.2 {}
+T {switched below the chain, which stays on at VDD, because long channels that form at the enable edge drag their inner nodes far past the rails in the model} 870 -620 0 0 0.2 0.2 {}
+T {W/L 0.42/1: its on-resistance is small against the chain} 870 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -560 0 0 {name=MSUE
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -590 0 1 {name=p200 lab=kick_top}
+C {devices/lab_pin.sym} 780 -560 0 0 {name=p201 lab=en_hb}
+C {devices/lab_pin.sym} 820 -530 0 1 {name=p202 lab=kick}
+C {devices/lab_pin.sym} 820 -560 0 1 {name=p203 lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -240 0 0 {name=MSUK
 W=16
 L=4
@@ -322,25 +342,7 @@ C {devices/lab_pin.sym} 780 80 0 0 {name=p73 lab=kick}
 C {devices/lab_pin.sym} 820 110 0 1 {name=p74 lab=VSS}
 C {devices/lab_pin.sym} 820 80 0 1 {name=p75 lab=VSS}
 T {start-up pull on pbias} 870 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 240 0 0 {name=MOUT1
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 210 0 1 {name=p76 lab=ib_ldo}
-C {devices/lab_pin.sym} 780 240 0 0 {name=p77 lab=nbias}
-C {devices/lab_pin.sym} 820 270 0 1 {name=p78 lab=VSS}
-C {devices/lab_pin.sym} 820 240 0 1 {name=p79 lab=VSS}
-T {1 uA outputs} 870 230 0 0 0.2 0.2 {}
+T {ib_cmp, 0.7 to 1.7 uA over corners} 870 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MOUT2
 W=4
 L=4
@@ -359,36 +361,36 @@ C {devices/lab_pin.sym} 820 370 0 1 {name=p80 lab=ib_cmp}
 C {devices/lab_pin.sym} 780 400 0 0 {name=p81 lab=nbias}
 C {devices/lab_pin.sym} 820 430 0 1 {name=p82 lab=VSS}
 C {devices/lab_pin.sym} 820 400 0 1 {name=p83 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=RTOP[39:0]
+C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=RTOP
 W=0.69
-L=69
+L=2803.48
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1200 -430 0 1 {name=p84 lab=VDD,top[38:0]}
-C {devices/lab_pin.sym} 1200 -370 0 1 {name=p85 lab=top[38:0],tap}
+C {devices/lab_pin.sym} 1200 -430 0 1 {name=p84 lab=VDD}
+C {devices/lab_pin.sym} 1200 -370 0 1 {name=p85 lab=tap}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=p86 lab=VSS}
-T {40 units above the tap} 1270 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -240 0 0 {name=RBOT[29:0]
+T {40 units of L 69 merged above the tap} 1270 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -240 0 0 {name=RBOT
 W=0.69
-L=69
+L=2102.33
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1200 -270 0 1 {name=p87 lab=tap,bot[28:0]}
-C {devices/lab_pin.sym} 1200 -210 0 1 {name=p88 lab=bot[28:0],mid}
+C {devices/lab_pin.sym} 1200 -270 0 1 {name=p87 lab=tap}
+C {devices/lab_pin.sym} 1200 -210 0 1 {name=p88 lab=mid}
 C {devices/lab_pin.sym} 1180 -240 0 0 {name=p89 lab=VSS}
-T {30 below: 2.8 V trip} 1270 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -80 0 0 {name=RHYS[1:0]
+T {30 units merged below: 2.8 V trip} 1270 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -80 0 0 {name=RHYS
 W=0.69
-L=69
+L=139.12
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1200 -110 0 1 {name=p90 lab=mid,hys}
-C {devices/lab_pin.sym} 1200 -50 0 1 {name=p91 lab=hys,low}
+C {devices/lab_pin.sym} 1200 -110 0 1 {name=p90 lab=mid}
+C {devices/lab_pin.sym} 1200 -50 0 1 {name=p91 lab=low}
 C {devices/lab_pin.sym} 1180 -80 0 0 {name=p92 lab=VSS}
-T {2 more: 2.7 V once good} 1270 -90 0 0 0.2 0.2 {}
+T {2 units merged: 2.7 V once good} 1270 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 80 0 0 {name=MHYS
 W=1
 L=0.5
@@ -538,7 +540,7 @@ C {devices/lab_pin.sym} 1620 370 0 1 {name=p121 lab=tail}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=p122 lab=nbias}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=p123 lab=VSS}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=p124 lab=VSS}
-T {1 uA tail} 1670 390 0 0 0.2 0.2 {}
+T {0.7 to 1.7 uA tail} 1670 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -400 0 0 {name=MC2P
 W=2
 L=4
@@ -944,3 +946,153 @@ C {devices/lab_pin.sym} 2820 50 0 1 {name=p209 lab=pgood}
 C {devices/lab_pin.sym} 2780 80 0 0 {name=p210 lab=pgood_b}
 C {devices/lab_pin.sym} 2820 110 0 1 {name=p211 lab=VSS}
 C {devices/lab_pin.sym} 2820 80 0 1 {name=p212 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -400 0 0 {name=MVLA
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -430 0 1 {name=p301 lab=VDD}
+C {devices/lab_pin.sym} 3180 -400 0 0 {name=p302 lab=va}
+C {devices/lab_pin.sym} 3220 -370 0 1 {name=p303 lab=va}
+C {devices/lab_pin.sym} 3220 -400 0 1 {name=p304 lab=VDD}
+T {mirror load of the reference amplifier} 3270 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -240 0 0 {name=MVLB
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -270 0 1 {name=p305 lab=VDD}
+C {devices/lab_pin.sym} 3180 -240 0 0 {name=p306 lab=va}
+C {devices/lab_pin.sym} 3220 -210 0 1 {name=p307 lab=vg}
+C {devices/lab_pin.sym} 3220 -240 0 1 {name=p308 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 -80 0 0 {name=MVA
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -110 0 1 {name=p309 lab=va}
+C {devices/lab_pin.sym} 3180 -80 0 0 {name=p310 lab=VREF}
+C {devices/lab_pin.sym} 3220 -50 0 1 {name=p311 lab=vtail}
+C {devices/lab_pin.sym} 3220 -80 0 1 {name=p312 lab=VSS}
+T {input pair, VREF against vx} 3270 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 80 0 0 {name=MVB
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 50 0 1 {name=p313 lab=vg}
+C {devices/lab_pin.sym} 3180 80 0 0 {name=p314 lab=vx}
+C {devices/lab_pin.sym} 3220 110 0 1 {name=p315 lab=vtail}
+C {devices/lab_pin.sym} 3220 80 0 1 {name=p316 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 240 0 0 {name=MVT
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 210 0 1 {name=p317 lab=vtail}
+C {devices/lab_pin.sym} 3180 240 0 0 {name=p318 lab=nbias}
+C {devices/lab_pin.sym} 3220 270 0 1 {name=p319 lab=VSS}
+C {devices/lab_pin.sym} 3220 240 0 1 {name=p320 lab=VSS}
+T {tail from the beta multiplier} 3270 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 400 0 0 {name=MVX
+W=4
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 370 0 1 {name=p321 lab=ib_ldo}
+C {devices/lab_pin.sym} 3180 400 0 0 {name=p322 lab=vg}
+C {devices/lab_pin.sym} 3220 430 0 1 {name=p323 lab=vx}
+C {devices/lab_pin.sym} 3220 400 0 1 {name=p324 lab=VSS}
+T {holds VREF across RVI} 3270 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 560 0 0 {name=RVI
+W=0.35
+L=1203.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3200 530 0 1 {name=p325 lab=vx}
+C {devices/lab_pin.sym} 3200 590 0 1 {name=p326 lab=VSS}
+C {devices/lab_pin.sym} 3180 560 0 0 {name=p327 lab=VSS}
+T {1.2 Mohm: ib_ldo of 1 uA, 0.9 to 1.1 uA over corners} 3270 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 720 0 0 {name=CVG
+W=12
+L=12
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 3200 690 0 1 {name=p328 lab=vg}
+C {devices/lab_pin.sym} 3200 750 0 1 {name=p329 lab=VSS}
+T {0.3 pF, one pole for the follower loop} 3270 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 880 0 0 {name=MVOFF
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 850 0 1 {name=p330 lab=vg}
+C {devices/lab_pin.sym} 3180 880 0 0 {name=p331 lab=en_hb}
+C {devices/lab_pin.sym} 3220 910 0 1 {name=p332 lab=VSS}
+C {devices/lab_pin.sym} 3220 880 0 1 {name=p333 lab=VSS}
+T {off: ib_ldo open} 3270 870 0 0 0.2 0.2 {}

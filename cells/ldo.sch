@@ -9,7 +9,7 @@ T {level shifter, pull-downs win at 1.62 V gate drive} 840 40 0 0 0.2 0.2 {}
 T {weak cross-coupled loads} 1640 40 0 0 0.2 0.2 {}
 T {diode for the 1 uA sunk at ibias} 2440 40 0 0 0.2 0.2 {}
 T {off: mirrors to VDD} 2840 40 0 0 0.2 0.2 {}
-T {1 uA to the nmos mirror} 40 290 0 0 0.2 0.2 {}
+T {ibias from bias, 0.9 to 1.1 uA over corners} 40 290 0 0 0.2 0.2 {}
 T {nmos mirror master} 440 290 0 0 0.2 0.2 {}
 T {1 uA for the nmos cascode bias} 1240 290 0 0 0.2 0.2 {}
 T {sets 0.25 V across the folding sinks} 1640 290 0 0 0.2 0.2 {}
@@ -18,7 +18,7 @@ T {1 uA for the pmos cascode bias} 2440 290 0 0 0.2 0.2 {}
 T {sets 0.25 V across the pmos loads} 2840 290 0 0 0.2 0.2 {}
 T {replica of the pmos cascodes} 40 540 0 0 0.2 0.2 {}
 T {2 uA per side} 440 540 0 0 0.2 0.2 {}
-T {170 kohm, gm1 about 6 uS, linear over 0.6 V} 1240 540 0 0 0.2 0.2 {}
+T {170 kohm merged from 13 units, gm1 about 6 uS, linear over 0.6 V} 1240 540 0 0 0.2 0.2 {}
 T {own n-wells, no body effect} 1640 540 0 0 0.2 0.2 {}
 T {4 uA folding sinks} 2440 540 0 0 0.2 0.2 {}
 T {2 uA cascode branches} 40 790 0 0 0.2 0.2 {}
@@ -26,16 +26,17 @@ T {pmos cascodes} 840 790 0 0 0.2 0.2 {}
 T {wide-swing mirror, out1 reaches VDD - 0.3 V} 1640 790 0 0 0.2 0.2 {}
 T {off: pass gate to VDD} 2440 790 0 0 0.2 0.2 {}
 T {over 1 mA at 0.55 V dropout, ss_cold} 2840 790 0 0 0.2 0.2 {}
-T {2 pF miller, loop ugf 210 to 260 kHz} 40 1040 0 0 0.2 0.2 {}
+T {2 pF miller, loop ugf 240 to 280 kHz} 40 1040 0 0 0.2 0.2 {}
+T {150 kohm: zero near 530 kHz against the pump's reflected load} 40 1140 0 0 0.2 0.2 {}
 T {16 x 25 pF decoupling} 440 1040 0 0 0.2 0.2 {}
 T {about 1/200 of the pass device, long L against DIBL} 840 1040 0 0 0.2 0.2 {}
 T {sink off above about 80 uA of pass current} 1640 1040 0 0 0.2 0.2 {}
 T {2 uA against the replica} 2040 1040 0 0 0.2 0.2 {}
-T {1 Mohm keeps the sink path to one low-gain pole} 2440 1040 0 0 0.2 0.2 {}
+T {1 Mohm merged from 8 units, one low-gain pole in the sink path} 2440 1040 0 0 0.2 0.2 {}
 T {sinks over 0.5 mA with sink_g at 1.7 V} 2840 1040 0 0 0.2 0.2 {}
-T {166 units above tap 0} 440 1290 0 0 0.2 0.2 {}
+T {166 units of L 4 merged above tap 0} 440 1290 0 0 0.2 0.2 {}
 T {trim string, 1/364 of the divider a step} 840 1290 0 0 0.2 0.2 {}
-T {167 units, beta 0.5 at tap 16} 1240 1290 0 0 0.2 0.2 {}
+T {167 units of L 4 merged, beta 0.5 at tap 16} 1240 1290 0 0 0.2 0.2 {}
 T {trim inverters} 1640 1290 0 0 0.2 0.2 {}
 T {gate tree, on-resistance only slows settling} 2440 1290 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -900 0 0 {name=p1 lab=vtap}
@@ -111,9 +112,9 @@ C {devices/lab_pin.sym} 1220 280 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l59 lab=ibias}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l61 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1600 250 0 0 {name=Rcn[5:0] W=1 L=128 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 220 0 0 {name=l62 lab=vcn,cn[4:0]}
-C {devices/lab_pin.sym} 1600 280 0 0 {name=l63 lab=cn[4:0],cn_x}
+C {sky130_fd_pr/res_high_po.sym} 1600 250 0 0 {name=Rcn W=1 L=773.84 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 220 0 0 {name=l62 lab=vcn}
+C {devices/lab_pin.sym} 1600 280 0 0 {name=l63 lab=cn_x}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 250 0 0 {name=Mcn W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 220 0 0 {name=l65 lab=cn_x}
@@ -125,9 +126,9 @@ C {devices/lab_pin.sym} 2420 220 0 0 {name=l69 lab=vcp}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l70 lab=vbn}
 C {devices/lab_pin.sym} 2420 280 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 2420 250 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 250 0 0 {name=Rcp[5:0] W=1 L=128 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 220 0 0 {name=l73 lab=VDD,cp[4:0]}
-C {devices/lab_pin.sym} 2800 280 0 0 {name=l74 lab=cp[4:0],cp_x}
+C {sky130_fd_pr/res_high_po.sym} 2800 250 0 0 {name=Rcp W=1 L=773.84 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 220 0 0 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 2800 280 0 0 {name=l74 lab=cp_x}
 C {devices/lab_pin.sym} 2780 250 0 0 {name=l75 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 500 0 0 {name=Mcp W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l76 lab=vcp}
@@ -144,9 +145,9 @@ C {devices/lab_pin.sym} 820 530 0 0 {name=l84 lab=s2}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l85 lab=ibias}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l87 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=Rdeg[12:0] W=1 L=40 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=l88 lab=s1,deg[11:0]}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l89 lab=deg[11:0],s2}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=Rdeg W=1 L=534.01 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=l88 lab=s1}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=l89 lab=s2}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l90 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 500 0 0 {name=Min_fb W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 530 0 0 {name=l91 lab=f1}
@@ -209,8 +210,12 @@ C {devices/lab_pin.sym} 2780 750 0 0 {name=l136 lab=out1}
 C {devices/lab_pin.sym} 2820 720 0 0 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 2820 750 0 0 {name=l138 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cmiller W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l139 lab=out1}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l139 lab=mz}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l140 lab=vclk}
+C {sky130_fd_pr/res_high_po.sym} 0 1170 0 0 {name=Rzero W=1 L=460 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1140 0 0 {name=l300 lab=out1}
+C {devices/lab_pin.sym} 0 1200 0 0 {name=l301 lab=mz}
+C {devices/lab_pin.sym} -20 1170 0 0 {name=l302 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=Cdec[15:0] W=112 L=112 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l141 lab=vclk}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l142 lab=VSS}
@@ -234,9 +239,9 @@ C {devices/lab_pin.sym} 2020 1030 0 0 {name=l155 lab=sink_g}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l156 lab=ibias}
 C {devices/lab_pin.sym} 2020 970 0 0 {name=l157 lab=VDD}
 C {devices/lab_pin.sym} 2020 1000 0 0 {name=l158 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=Rsink[7:0] W=0.35 L=128 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 970 0 0 {name=l159 lab=sink_g,sx[6:0]}
-C {devices/lab_pin.sym} 2400 1030 0 0 {name=l160 lab=sx[6:0],VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=Rsink W=0.35 L=1030.77 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 970 0 0 {name=l159 lab=sink_g}
+C {devices/lab_pin.sym} 2400 1030 0 0 {name=l160 lab=VSS}
 C {devices/lab_pin.sym} 2380 1000 0 0 {name=l161 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1000 0 0 {name=Msink W=10 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 970 0 0 {name=l162 lab=vclk}
@@ -248,17 +253,17 @@ C {devices/lab_pin.sym} 20 1220 0 0 {name=l166 lab=sink_g}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=l167 lab=en_b}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l168 lab=VSS}
 C {devices/lab_pin.sym} 20 1250 0 0 {name=l169 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 1250 0 0 {name=Rtop[165:0] W=1 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1220 0 0 {name=l170 lab=sense,top[164:0]}
-C {devices/lab_pin.sym} 400 1280 0 0 {name=l171 lab=top[164:0],tap0}
+C {sky130_fd_pr/res_high_po.sym} 400 1250 0 0 {name=Rtop W=1 L=856.64 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1220 0 0 {name=l170 lab=sense}
+C {devices/lab_pin.sym} 400 1280 0 0 {name=l171 lab=tap0}
 C {devices/lab_pin.sym} 380 1250 0 0 {name=l172 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 800 1250 0 0 {name=Rtrim[30:0] W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1220 0 0 {name=l173 lab=tap30,tap29,tap28,tap27,tap26,tap25,tap24,tap23,tap22,tap21,tap20,tap19,tap18,tap17,tap16,tap15,tap14,tap13,tap12,tap11,tap10,tap9,tap8,tap7,tap6,tap5,tap4,tap3,tap2,tap1,tap0}
 C {devices/lab_pin.sym} 800 1280 0 0 {name=l174 lab=tap31,tap30,tap29,tap28,tap27,tap26,tap25,tap24,tap23,tap22,tap21,tap20,tap19,tap18,tap17,tap16,tap15,tap14,tap13,tap12,tap11,tap10,tap9,tap8,tap7,tap6,tap5,tap4,tap3,tap2,tap1}
 C {devices/lab_pin.sym} 780 1250 0 0 {name=l175 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 1250 0 0 {name=Rbot[166:0] W=1 L=4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1220 0 0 {name=l176 lab=tap31,bot[165:0]}
-C {devices/lab_pin.sym} 1200 1280 0 0 {name=l177 lab=bot[165:0],VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 1250 0 0 {name=Rbot W=1 L=861.81 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1220 0 0 {name=l176 lab=tap31}
+C {devices/lab_pin.sym} 1200 1280 0 0 {name=l177 lab=VSS}
 C {devices/lab_pin.sym} 1180 1250 0 0 {name=l178 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1250 0 0 {name=Mtrim_p[4:0] W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1280 0 0 {name=l179 lab=trim4_b,trim3_b,trim2_b,trim1_b,trim0_b}

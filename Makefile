@@ -9,7 +9,7 @@ HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl venv test rail-tt signoff clean
+.PHONY: all netlists rtl venv test rail-tt signoff crossings accuracy clean
 
 all: netlists rtl venv
 
@@ -30,6 +30,20 @@ rail-tt: all
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# each block's shortest bench at the corners beyond the sign-off's, once, outside CI
+CROSSING_BENCHES := bias_start ldo_loop loop_step clkgen pump_char comp_offset core off_state
+crossings: all
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner ff_hot_low,ss_lowrc,ff_highrc \
+	  --samples 0 --out build/crossings
+
+# the loose solver tolerances of the rail and core decks against reltol 1e-4, at typical
+accuracy: all
+	@mkdir -p build/sweeps
+	sed 's/^\.option reltol=.*/.option reltol=1e-4/' benches/rail.sp > build/sweeps/rail_ref.sp
+	sed 's/^\.option reltol=.*/.option reltol=1e-4/' benches/core.sp > build/sweeps/core_ref.sp
+	signoff sim sweeps/accuracy.toml rail rail_ref --corner tt --at iload=20e-6 --out build/accuracy/rail
+	signoff sim sweeps/accuracy.toml core core_ref --corner tt --out build/accuracy/core
 
 netlists: $(NETLISTS)
 

@@ -1,11 +1,13 @@
 titrate-rail core: load regulation and ripple at code 15, trim 16
-.param tload=20u tend=32u
+.include $ROOT/spice/titrate_rail.spice
+.param tload=20u tend=34u
 .csparam tload={tload}
 .csparam tend={tend}
 
-* looser than the defaults to halve the run time; figures are means over whole
-* clock periods, and a 5 us start-up slice moved by less than 3 mV
-.option reltol=3e-3 trtol=10 abstol=1e-10 chgtol=1e-13
+* against a reltol 1e-4 run at tt, trtol 10 with loose abstol and chgtol read the
+* ripple 60% high and let VOUT wander by 7 mV; reltol 1e-3 at the default tolerances
+* stayed within 3% on ripple and 0.3 mV on VOUT
+.option reltol=1e-3
 
 * supplies and reference
 vvdd vdd 0 {vdd}
@@ -26,28 +28,15 @@ vlow low_src 0 0
 rlow low_src low 50
 
 xbias en vref pgood ib_ldo ib_cmp vdd vddl 0 bias
-xladder vref high high high high vtap vddl 0 ladder
-xldo vtap low low low low high en ib_ldo vclk vclk vdd vddl 0 ldo
-xclkgen clk en vclk fa1 fb1 fa2 fb2 ba bb vdd vddl 0 clkgen
-xpump fa1 fb1 fa2 fb2 ba bb vout vdd 0 pump
-xlsdiv vref vout vcmp 0 lsdiv
+xcore clk en high high high high low low low low high ib_ldo vref vout vcmp vdd vddl 0 titrate_core
 
-* comparator input as the divider's load, and estimated wire loads
+* the comparator's input as the divider's load
 ccmp vcmp 0 0.5p
-cw_vtap vtap 0 30f
-cw_vclk vclk 0 0.5p
-cw_fa1 fa1 0 0.4p
-cw_fb1 fb1 0 0.4p
-cw_fa2 fa2 0 0.4p
-cw_fb2 fb2 0 0.4p
-cw_ba ba 0 0.2p
-cw_bb bb 0 0.2p
-cw_vout vout 0 0.3p
 
-* load: 100 pF and a sink of 2 uA, then 20 uA; mark gives the sink in uA
+* load: 100 pF and a sink of 2 uA, then 20 uA, that stops conducting at 0 V as a pre-driver's does
 cload vout 0 100p
 vmark mark 0 pwl(0 2 {tload} 2 {tload+10n} 20)
-gload 0 vout mark 0 1u
+bload 0 vout i = 1e-6 * v(mark) * 0.5 * (1 - tanh((v(vout) + 0.1) / 0.025))
 
 .control
 set num_threads=1

@@ -34,9 +34,9 @@ rcode3 c3_src c3 50
 
 xrail en clk c0 c1 c2 c3 vref vout ready t0 t1 t2 t3 t4 vdd vddl 0 titrate_rail
 
-* gate driver load and the chip's logic behind the outputs
+* gate driver load, a sink that stops conducting at 0 V, and the chip's logic behind the outputs
 cload vout 0 100p
-iload 0 vout {iload}
+bload 0 vout i = {iload} * 0.5 * (1 - tanh((v(vout) + 0.1) / 0.025))
 xready ready 0 0 vddl vddl ready_b sky130_fd_sc_hd__inv_1
 xtrim0 t0 0 0 vddl vddl trim0_b sky130_fd_sc_hd__inv_1
 xtrim1 t1 0 0 vddl vddl trim1_b sky130_fd_sc_hd__inv_1

@@ -17,16 +17,29 @@ C {devices/iopin.sym} -600 -630 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -600 -600 0 0 {name=p11 lab=VDDL}
 C {devices/iopin.sym} -600 -570 0 0 {name=p12 lab=VSS}
 T {input buffers on VDDL} 0 -960 0 0 0.2 0.2 {}
+T {clkb is a nand with en, so the input stage stops switching while off} -300 -1000 0 0 0.2 0.2 {}
+T {w/l 1/0.15: as the inverter's pmos} -260 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -900 0 0 {name=Mclkgp L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} -180 -930 0 0 {name=l200 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -220 -900 0 0 {name=l201 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -180 -870 0 0 {name=l202 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} -180 -900 0 0 {name=l203 sig_type=std_logic lab=VDDL}
+T {w/l 1/0.15: two in series pull clkb down as fast as one of 0.5} -260 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -780 0 0 {name=Mclkgn L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {devices/lab_pin.sym} -180 -810 0 0 {name=l204 sig_type=std_logic lab=clk_s}
+C {devices/lab_pin.sym} -220 -780 0 0 {name=l205 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -180 -750 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 -780 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=Mclkbp[1:0] L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} 20 -930 0 0 {name=l13 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l14 sig_type=std_logic lab=clk,en}
 C {devices/lab_pin.sym} 20 -870 0 0 {name=l15 sig_type=std_logic lab=clkb,enb}
 C {devices/lab_pin.sym} 20 -900 0 0 {name=l16 sig_type=std_logic lab=VDDL}
 T {w/l 1/0.15: light input load} 60 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -780 0 0 {name=Mclkbn[1:0] L=0.15 W=0.5 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -780 0 0 {name=Mclkbn[1:0] L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 20 -810 0 0 {name=l17 sig_type=std_logic lab=clkb,enb}
 C {devices/lab_pin.sym} -20 -780 0 0 {name=l18 sig_type=std_logic lab=clk,en}
-C {devices/lab_pin.sym} 20 -750 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -750 0 0 {name=l19 sig_type=std_logic lab=clk_s,VSS}
 C {devices/lab_pin.sym} 20 -780 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {non-overlap latch, a while clk high} 400 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=Mnor1[1:0] L=0.15 W=2 nf=1 mult=1 spiceprefix=X model=pfet_01v8}

@@ -87,6 +87,66 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - The vclk level shifters take a fast inverter of their own instead of the slow gap chain. Gaps are now 2.0 to 7.0 ns over corners and VCLK, from a clkgen testbench with an ideal VCLK source and 20 pF loads on the schematic, which is not kept in the project yet. The 7.0 ns at ss_cold and VCLK 1.35 V is past the plan's 5 ns. The plan's window cannot be held by a delay chain over the whole VCLK range without feedback from the driven phases.
      - ``core`` bench ripple at every corner. Rows ``startup``, ``error8`` and ``function`` at ss_cold.
+   * - R6
+     - The stage-2 boost capacitors of the pump saw VDD plus the depth of mid, 5.5 to 5.8 V at VDD 3.6 V, against the 5.0 V operating range of cap_mim_m3_1 (SkyWater PDK documentation, device details, "MiM Capacitor"), and the stage-2 PMOS gates came within 5.75 V of their n-well.
+     - fatal
+     - The stage-2 boost capacitors are driven from the stage-1 boost gates, sized 11/11 um, and the stage-2 switches are 60 um wide. The bias start-up chain, whose inner nodes read -26 V at the enable edge, is switched below a chain that stays on. In ``stress`` at VDD 3.6 V, code 15 and trim 31 (schematic): MIM 4.74 V (ss_cold) and 4.73 V (ff_hot), g5v0d10v5 gate 4.94 and 4.62 V, drain to source 4.27 and 4.04 V. The 1.8 V devices miss (below).
+     - Rows ``stress_mim``, ``stress_hv_gate``, ``stress_hv_vds`` and ``stress_lv`` at ss_cold and ff_hot, ``stress_junction`` for the record. Fault ``pump_boost_from_phases``.
+   * - R7
+     - The comparator's preamplifier had a gain of 4.4 to 5.4, so the latch's offset added and offset sigma was 2.53 mV at ff_hot.
+     - serious
+     - A second preamplifier stage (lvt pair 40/1, 130 kohm loads), total gain 35.5 (tt), 56.0 (ss_cold) and 23.2 (ff_hot). Offset sigma over 30 samples 0.92 mV (tt), 0.89 mV (ss_cold) and 0.95 mV (ff_hot), schematic, ``comp_offset``.
+     - Rows ``comp_offset`` (locked, tt), ``comp_offset_ss_cold``, ``comp_offset_ff_hot``, ``comp_gain``, ``comp_systematic`` and ``comp_kick``. Fault ``comparator_finger``.
+   * - R8
+     - The isolated p-well junctions used diode_pw2nd_05v5 with its series resistance forced to zero, and the deep n-well to substrate junction was missing.
+     - serious
+     - The wells are in the level above beside the pump: diode_pw2dn for each p-well (500 um2, 90 um) and diode_ps2dn for the deep n-well (1560 um2, 172 um), which sits at VDD. The kit's diode_pw2dn card leaks about 0.1 mA of solver error through its 900e-12 ohm series resistance, so a project copy of the card with rs = 0 stands in for it. Listed in the pending list as a departure from the kit's card.
+     - ``pump_char`` (gain 0.964, 0.968 and 0.959 at VCLK 1.9 V and 20 uA), ``stress`` junction figures, and the rail at ff_hot.
+   * - R9
+     - With EN low the ladder and lsdiv drew about 2.3 uA from VREF.
+     - minor
+     - Both are cut from VREF by a PMOS switch while en_run is low, lsdiv with its top held at VSS so that no switch sees VOUT. The clock input stage of clkgen is a NAND with en. In ``off_state`` (schematic): VREF -0.17 nA or less, VDD 38 nA and VDDL 885 nA at ff_hot.
+     - Rows ``off_vref``, ``off_vdd`` and ``off_vddl`` at every corner.
+   * - R10
+     - Wide devices were one finger.
+     - minor
+     - The comparator, pump and LDO devices carry the fingers a layout would draw. The rest follows with the drawn schematics.
+     - LVS of pump and clkgen, which comes with their layout (pending list).
+   * - R11
+     - At ss_cold VOUT rang near 155 kHz with a damping ratio of about 0.2, and the bias current fell to 0.69 uA.
+     - serious
+     - A 150 kohm zero resistor in series with the Miller capacitor, and ib_ldo from VREF across a 1.2 Mohm resistor (0.93 to 1.07 uA). ``ldo_loop`` gives 78.6 to 92.7 degrees, and ``loop_step`` an overshoot of 3.3% or less on VCLK and 1.7% or less on VOUT at every corner. At ss_cold the start-up at code 8 still rings near 140 kHz.
+     - Rows ``ldo_pm``, ``loop_step_vclk``, ``loop_step_vout``, ``drift8`` and ``settle``. Fault ``ldo_miller_quarter``.
+   * - R12
+     - The leaf schematics have no wires.
+     - serious (for a product)
+     - Not done yet. Listed in the pending list.
+     - netgen against the old netlists, once each cell is redrawn.
+   * - R13
+     - Comments disagreed with the circuit.
+     - minor
+     - The LDO, bias, comparator and pump comments were rewritten with their circuits.
+     - Reading.
+   * - R14
+     - Figures of a few mV were judged near the solver's resolution, ripple was taken over 10 periods, and code windows were not shown settled.
+     - serious
+     - The accuracy study below. Ripple is taken over 10 us at 20 uA. The rail bench prints, for each code window, the spread of VOUT's period means over its last microsecond, and the core bench the same over the ripple span. The core deck runs at reltol 1e-3 with the default tolerances.
+     - Rows ``settle`` and ``core_settle``. The study below.
+   * - R15
+     - CI took 232 minutes of CPU.
+     - serious
+     - Series resistor units were merged (the LDO went from 583 to 224 instances). bypass, reltol 1e-2 and a forced XSPICE trtol of 3 were each tried on a whole rail run and rejected, because they moved the code errors by 3 to 25 mV. The rail bench still takes 1,300 to 2,200 s a run, so CI stays over its 90-minute budget. Listed in the pending list.
+     - ``.ci/run`` prints its CPU time.
+   * - R16
+     - The ideal current sink pulled the unpowered output to +0.9 to +1.8 V.
+     - minor
+     - The load in every bench is a sink that stops conducting at 0 V.
+     - Rail bench start-up.
+   * - R17
+     - The stress bench found 1.8 V devices past 1.98 V: the comparator's StrongARM latch kicks its preamplifier outputs to -1.3 V at each reset edge (3.26 V drain to well at ff_hot, 2.29 V at ss_cold), and at ff_hot, where VDDL is itself 1.98 V, switching kicks of 20 to 270 mV past a rail in clkgen, bias, ladder and ldo read 2.0 to 2.25 V.
+     - serious
+     - None yet. The latch kick needs capacitance on lp and ln or a tail that does not discharge to VSS in reset. Listed in the pending list.
+     - Row ``stress_lv``.
 
 Run time of the rail bench
 --------------------------

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from titrate.measure import (MeasureError, first_crossing, mean_over, ripple_pp,
-                             settling_time, worst)
+from titrate.measure import (MeasureError, drift, first_crossing, mean_over,
+                             period_means, ripple_pp, settling_time, worst)
 
 PERIOD = 100e-9
 
@@ -92,3 +92,30 @@ def test_garbled_waveform_fails():
 def test_empty_worst_fails():
     with pytest.raises(MeasureError):
         worst([])
+
+
+def test_period_means_of_sawtooth_are_its_offset():
+    time, value = sawtooth(amplitude=0.012)
+    means = period_means(time, value, PERIOD, time[-1], 10)
+    assert means.shape == (10,)
+    assert means == pytest.approx(np.full(10, -3.55), abs=1e-4)
+
+
+@pytest.mark.parametrize("slope", [2e3, -2e3])
+def test_drift_of_ramp_under_ripple(slope):
+    # 2 mV/us under 12 mV of ripple moves the period means 1.8 mV over ten periods
+    time, value = sawtooth(periods=30, amplitude=0.012)
+    value = value + slope * time
+    assert drift(time, value, PERIOD, time[-1], 10) == pytest.approx(1.8e-3, rel=0.01)
+
+
+def test_drift_sees_ringing_that_ends_where_it_started():
+    time = np.linspace(0, 2e-6, 20001)
+    value = -3.55 + 0.01 * np.sin(2 * np.pi * time / 1e-6)
+    assert drift(time, value, PERIOD, 1.5e-6, 10) > 0.015
+
+
+def test_truncated_drift_fails():
+    time, value = sawtooth(periods=5)
+    with pytest.raises(MeasureError):
+        drift(time, value, PERIOD, time[-1], 10)

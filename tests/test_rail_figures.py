@@ -39,6 +39,23 @@ def test_figures_of_known_run():
     assert figures["supply_ua"] == pytest.approx(250.0, rel=1e-6)
 
 
+def test_settled_windows_read_still():
+    figures, _ = rail_figures(synthetic_run(), END)
+    assert [code for code, _ in figures["settles"]] == [0, 15, 8]
+    assert all(settle == pytest.approx(0.0, abs=1e-6) for _, settle in figures["settles"])
+
+
+def test_window_still_moving_is_seen():
+    # code 8 window still creeping up by 4 mV/us at its end
+    waves = synthetic_run()
+    creep = (waves["time"] > 24e-6) * 4e3 * (waves["time"] - 24e-6)
+    waves["vout"] = waves["vout"] + creep
+    figures, _ = rail_figures(waves, END)
+    settles = dict(figures["settles"])
+    assert settles[8] == pytest.approx(3.6, rel=0.01)
+    assert settles[15] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_error_sign_follows_output():
     figures, _ = rail_figures(synthetic_run(offset=-0.02), END)
     assert figures["error8_mv"] == pytest.approx(-20.0, abs=0.1)

@@ -5,10 +5,11 @@ import sys
 
 import numpy as np
 
-from titrate.measure import MeasureError, mean_over, ripple_pp
+from titrate.measure import MeasureError, drift, mean_over, ripple_pp
 from titrate.rail_figures import PERIOD, read_wrdata
 
 WINDOW = 10
+RIPPLE_PERIODS = 100
 
 
 def core_figures(waves, t_load, end):
@@ -17,11 +18,16 @@ def core_figures(waves, t_load, end):
         raise MeasureError(f"waveform ends at {time[-1]:.4g} s, before {end:.4g} s")
     light = mean_over(time, vout, t_load - WINDOW * PERIOD, t_load)
     heavy = mean_over(time, vout, end - WINDOW * PERIOD, end)
+    # ripple over 10 us at 20 uA, which must already have settled
+    if end - RIPPLE_PERIODS * PERIOD < t_load:
+        raise MeasureError("the ripple span starts before the load step")
     return {
         "vout_2u_v": light,
         "vout_20u_v": heavy,
         "loadreg_mv": 1e3 * (heavy - light),
-        "ripple_mv": 1e3 * ripple_pp(time, vout, PERIOD, end, WINDOW),
+        "ripple_mv": 1e3 * ripple_pp(time, vout, PERIOD, end, RIPPLE_PERIODS),
+        "settle_2u_mv": 1e3 * drift(time, vout, PERIOD, t_load, WINDOW),
+        "settle_20u_mv": 1e3 * drift(time, vout, PERIOD, end, RIPPLE_PERIODS),
     }
 
 

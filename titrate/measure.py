@@ -48,6 +48,22 @@ def ripple_pp(time, value, period, stop, periods):
     return float(v.max() - v.min())
 
 
+def period_means(time, value, period, stop, periods):
+    """Means over each of the whole clock periods that end at stop, oldest first."""
+    time, value = _check(time, value)
+    if period <= 0 or periods < 1:
+        raise MeasureError("period must be positive and at least one period taken")
+    _window(time, value, stop - periods * period, stop)
+    starts = stop - period * np.arange(periods, 0, -1)
+    return np.array([mean_over(time, value, start, start + period) for start in starts])
+
+
+def drift(time, value, period, stop, periods):
+    """Spread of the period means over the periods that end at stop, largest minus smallest."""
+    means = period_means(time, value, period, stop, periods)
+    return float(means.max() - means.min())
+
+
 def settling_time(time, value, target, band, start, stop):
     """Time from start until value last enters target +- band, within start..stop.
 

@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from titrate.measure import (MeasureError, first_crossing, mean_over, settling_time,
-                             worst)
+from titrate.measure import (MeasureError, drift, first_crossing, mean_over,
+                             settling_time, worst)
 
 PERIOD = 100e-9
 BAND = 0.05
@@ -89,14 +89,16 @@ def rail_figures(waves, end):
 
     measure("startup_us", startup)
 
-    # error over the last microsecond of every code window
-    errors = []
+    # error over the last microsecond of every code window, and how still it was there
+    errors, settles = [], []
     for (start, code), (stop, _) in zip(steps[:-1], steps[1:]):
         if stop - 11 * PERIOD < t_ready:
             raise MeasureError(f"code {code} window ends before READY")
         level = mean_over(time, vout, stop - 11 * PERIOD, stop - PERIOD)
         errors.append((code, 1e3 * (level - setting(code))))
+        settles.append((code, 1e3 * drift(time, vout, PERIOD, stop - PERIOD, 10)))
     figures["errors"] = errors
+    figures["settles"] = settles
     measure("error8_mv", lambda: worst(error for code, error in errors if code == 8))
 
     # both supplies, after calibration, in the last code window
@@ -122,6 +124,9 @@ def main(argv=None):
     for code, error in figures.pop("errors"):
         print(f"error_mv = {error:.3f}")
         print(f"error_code{code}_mv = {error:.3f}")
+    for code, settle in figures.pop("settles"):
+        print(f"settle_mv = {settle:.3f}")
+        print(f"settle_code{code}_mv = {settle:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -11,6 +11,8 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 
 - At ss_cold and VCLK 2.3 V the phases overlapped for a few ns and stage 2's cross-coupled NMOS pair returned charge to VOUT, so VOUT jumped by 50 to 380 mV every few microseconds (core testbench ripple 461 mV). The vclk shifters' second pull-down was driven from the first slow gap inverter, which sat on a Miller plateau while the latch PMOS grew stronger, so the shifter output hung and the falling phase ended late. The gaps had only been checked at VCLK 1.35 V. Fix: the pull-downs take their own fast inverter, the shifter latch is 3/0.5 and the gap inverters are 0.42/1.3. Gaps are now 2.0 to 7.0 ns over corners and VCLK 1.35 to 2.35 V (schematic, a clkgen testbench with an ideal VCLK source that is not kept in the project yet), and the ss_cold ripple in the core testbench is 8.6 mV.
 
+- With EN low the input stage kept switching at 10 MHz, and the off-state current from VDDL at ff_hot was 2.48 uA for the whole rail (off_state testbench). The clk inverter charged the non-overlap latch's gates every cycle. Fix: the input stage is a NAND of clk and en, which cut the figure to 1.51 uA.
+
 ## comparator
 
 - The latch showed a systematic offset of about 25 mV at its input (tt), favouring its last decision. Its outputs drove the SR latch directly, whose Miller load depends on the stored state. Fix: inverters between the latch and a NAND SR latch.
@@ -18,11 +20,21 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The divider tap showed kickback spikes of about 16 mV at each decision, a systematic offset of 4 to 7 mV (tt to ff_hot). The latch tail swings about 0.7 V at each strobe edge and kicks the preamplifier outputs, which reach the input through the pair's overlap and well junction. Because inp sits behind the divider's 590 kohm and inn is a hard ground, the common-mode kick became a differential input. Fix: lvt cascodes between the pair and its loads, with their gate bias tracking the loads, and 1 pF on each preamplifier output. The systematic offset is now 0.03 mV or less at every corner.
 - Near threshold the latch decided on solver error over about 1 mV at the default tolerance. Fix: reltol = 1e-4 in the offset testbench.
 - The first offset testbench referenced a second copy of the divider, whose own ratio mismatch leaked into the figure. Fix: the testbench reads the comparator's own input node 1 ns before each deciding edge.
+- The resistor-loaded preamplifier reached a gain of only 4.8 to 8.2, because its gain is gm/I times the drop across the loads and the cascode's headroom caps that drop (0.13 V of source-drain voltage at ff_hot). Fix: a second stage, an lvt pair of 40/1 with 130 kohm loads, for a total gain of 23 to 60 (schematic, comp_offset).
+- The bias diode sat outside the enable switch while the tail mirrors were behind it, so the weak-inversion mirrors lost about 20% of their current to the switch's 10 mV drop. Fix: the diode's source is on the switched node.
+- With en low the SR latch could come out of the operating point at mid-rail and draw 180 uA through the output buffer, because no strobe came to resolve it. Fix: en low forces the latch to out low, with a matching dummy on the other side.
+- With en low at ff_hot the comparator leaked 1.2 uA from VDDL through its 0.15 um devices. Fix: L = 0.5 on the static gates, 0.3 on the latch tail and an 8/0.5 enable switch, now 11 to 18 nA.
+- Each sample of the offset testbench took 14 to 19 s, set by its 206 strobes. Fix: a DC sweep finds the preamplifier's balance point first, and the ramp takes 96 strobes around it, about 9 s. Over five seeds at ff_hot the two benches agree within 0.05 mV.
+- The one-finger fault moved the balance point outside a sweep of 8 mV, so its runs stopped with an error instead of missing the row. Fix: the balance sweep spans 25 mV at the tap.
 
 ## ldo
 
 - The class-AB replica read 10 to 14 times too much current, so the sink never engaged and the light-load phase margin was 38 to 40 degrees. A W = 0.5, L = 0.5 replica suffers DIBL at its 2.4 V drain-source voltage and the narrow-width effect. Fix: replica W = 2, L = 1 with a mirror gain of 4, giving 68 to 78 degrees at light load.
 - With 364 kohm of degeneration the loop's unity-gain frequency was 145 kHz and the start-up ramp about 1 V/us, because the input pair never slews. Fix: 170 kohm, giving 213 to 258 kHz and 1.12 V/us at ss_cold with at least 58.9 degrees of phase margin.
+- At ss_cold a start-up at code 8 rang near 160 kHz, VOUT swinging -166 and +240 mV and growing for a few half-cycles, against the pump's reflected capacitance on VCLK. A small reference step at codes 0 and 15 did not show it. Fix: a 150 kohm res_high_po in series with the Miller capacitor, a left-half-plane zero near 530 kHz, which cut the swing to -125 and +42 mV (rail and scratch start-up testbenches, schematic). The ring is reduced, not removed (rail, ss_cold, drift8).
+- The loop-step testbench's per-period means of VCLK scattered by 20 mV at ff_hot at reltol 1e-2. Fix: reltol 5e-3, an 8% step of the reference and means over two clock periods.
+- At t = 0 the class-AB sink is on with no load, so VCLK sagged about 100 mV and VOUT took 3 us to recover in the loop-step testbench. Fix: VOUT starts from an initial condition near its level, and the step comes at 3.5 us.
+- The merged resistor strings were first sized with two heads a joint. The kit's res_high_po model has one head a device of about 300 ohm at w = 1, so each joint adds 1.17 um of L. VCLK at trim 16 is now within 0.1 mV of the unit strings at the three corners.
 
 ## bias
 
@@ -31,16 +43,25 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The output current alternated by 30% between time steps at ss_cold with steady node voltages. Trapezoidal integration rang on the diode-loaded output. Fix: gear integration in the start-up testbench.
 - VDDL leakage with en low was 206 nA at ff_hot. Fix: L = 0.5 um on the 1.8 V inverters, now 0.6 nA.
 - The core current came out at 2.2 uA with a 39 kohm resistor sized for weak inversion, while the core runs in moderate inversion. Fix: 65 kohm.
+- The beta multiplier's current rose with temperature through the mobility, 0.69 uA at ss_cold and 1.68 uA at ff_hot, which starved the LDO at ss_cold. Fix: ib_ldo comes from VREF held across a 1.2 Mohm res_high_po by a small amplifier and follower, 0.93 to 1.07 uA. ib_cmp still comes from the beta multiplier.
+- The start-up pull-up was four 0.42/20 PMOS in series with their gates on en_hb. At the enable edge their channels formed from inner nodes with almost no capacitance, and the stress testbench read those nodes at -26 V, 27 V from gate to drain, at any solver tolerance. Fix: the long gates are held on at VSS and a 0.42/1 PMOS at the top switches the chain.
 
 ## pump
 
 - The p-well to deep n-well diode (diode_pw2nd_05v5 at its default series resistance) gave rounding-noise currents of tens of uA of either sign, so VOUT depended on the time step and start point (-3.44 to -4.6 V). Fix: rs_int = 0 on the instance.
 
 - A first start-point guess for the output assumed a gain of 0.94 and was 140 mV off, against an output time constant of about 0.6 us. Fix: -1.98 VCLK + 4.9 kohm x I.
+- The stage-2 boost capacitors were driven by VDD-swing phases referenced to ground, so they saw VDD plus the depth of mid (5.5 to 5.8 V at VDD 3.6 V), and the gates swung 0.94 VDD below mid, up to 5.75 V from their n-well at VSS. Fix: they are driven from the stage-1 boost gates, sized 11/11 um for a swing of 0.64 to 0.72 VDD, and the stage-2 PMOS switches are 60 um wide to make up for it (stress testbench, schematic).
+- The kit's diode_pw2dn card carries a series resistance of 900e-12 ohm divided by the area, below what double precision resolves at a well potential of a few volts, so each well leaked about 0.1 mA of solver error and VOUT at 2 uA moved from -3.75 V to -3.44 V in pump_char. Fix: the project card pwell_dnw, the kit's card with rs = 0, with the same capacitance and current at 0 V.
+
+## lsdiv
+
+- Merging the 119 divider units into two devices and adding the VREF switch moved the tap by -0.84 mV at tt and -1.46 mV at ss_cold against the unit string, which is 3.3 to 5.8 mV at VOUT. Fix: a 20/0.15 switch in four fingers and Rtop shortened by its typical on-resistance, which leaves the tap within -0.56 to +1.2 mV at VOUT of the unit string at the three corners (operating point, schematic).
 
 ## rail
 
 - A 5 us slice of the whole rail with sar_ctrl as the kit's transistors took 300 s (tt), so a whole run would take about an hour. Fix: sar_ctrl runs as its gate-level netlist in d_cosim behind kit cells as transistors, 145 s for the same slice.
 - The first whole-rail run reported its code-15 window as code 14, because the deck never raised CODE bit 0. The figure script decodes the applied code from the CODE waveforms, so the slip showed at once. Fix: bit 0 now follows the other bits.
 - One rail run took 55 minutes with default tolerances (tt, three runs side by side). Fix: reltol 3e-3, trtol 10 and looser absolute tolerances in the rail and core testbenches. A 5 us start-up slice took 84 s instead of 158 s and moved by less than 3 mV.
+- Forcing the XSPICE truncation tolerance to 3 (`set xtrtol=3`) cut a rail run at tt and 20 uA from 2,043 s to 1,284 s of CPU, but the search ended at trim 11 instead of 10 and every code error moved by 16 to 25 mV. The solver no longer resolved the comparator's decisions. Not used.
 - At ss_cold the error at code 8 after trim is 62 mV (2 uA) and 96 mV (20 uA). VOUT still moves by 110 to 115 mV in the 2 us before the first strobe, so the MSB is decided before the output has settled. Not fixed yet: the settling at ss_cold (bias current 0.69 uA there, LDO start-up and pump) must be traced before T_START or the LDO's slew is changed.

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ss_cold the output is still moving at the first strobe, so the MSB is decided early.
      - serious
      - LDO slew of at least 1 V/us at ss_cold. T_START counts from pgood.
-     - The rail bench prints ``drift8_mv``, how far VOUT moved in the 2 us before the first strobe. Rows ``startup``, ``error8`` and ``untrimmed8`` at ss_cold. In the run ``signoff run signoff/rail.toml`` (schematic) the drift is under 0.03 mV at tt and ff_hot but 110 to 115 mV at ss_cold, so the case still fails there and ``error8`` is 62 to 96 mV. It stays open in the pending list.
+     - The rail bench prints ``drift8_mv``, how far VOUT moved in the 2 us before the first strobe, as the row ``drift8`` at 5 mV. In the run ``signoff run signoff/rail.toml`` (schematic) it is 0.26 mV or less at every corner and load, and ``error8`` is -4.9 to 15.6 mV. The first circuit had 110 to 115 mV of drift at ss_cold.
    * - D9
      - The budgets disagreed on driver current, edge charge and droop.
      - minor
@@ -75,12 +75,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R3
      - The first-cut comparator put a systematic offset of 3 to 10 mV on the divider tap, which is 12 to 40 mV at VOUT, from kickback into the 600 kohm tap.
      - serious
-     - Lvt cascodes between the input pair and its loads, and 1 pF on each preamplifier output. The systematic offset is now 0.03 mV or less at every corner (schematic, ``comp_offset`` without mismatch). The mismatch sigma is 1.51 mV at tt but 2.53 mV at ff_hot, over the 2 mV limit. signoff draws its mismatch samples at tt only, so the ff_hot figure comes from a scratch run and stands in the pending list under its own key.
-     - Row ``comp_offset``, 30 samples at tt. Pending item ``comp_offset_ff_hot``.
+     - Lvt cascodes between the input pair and its loads, and 1 pF on each preamplifier output. The systematic offset is now 0.03 mV or less at every corner (schematic, ``comp_offset`` without mismatch). The mismatch sigma, then 2.53 mV at ff_hot, is now under 1 mV at every corner (R7).
+     - Rows ``comp_offset``, ``comp_offset_ss_cold``, ``comp_offset_ff_hot`` and ``comp_systematic``.
    * - R4
      - The pump's voltage gain is 0.99 rather than the 0.94 the ladder step assumes, so each code step is about 103 mV and codes 0 and 15 sit about 20 mV from their settings after a code-8 trim.
      - minor
-     - None yet. Drawn wiring will lower the gain, so the ladder step is revisited once the pump is extracted.
+     - The ladder's taps moved down by 31 mV (0.704 to 1.094 V, step unchanged), which centres codes 0 and 15 about the trimmed code 8 over loads and corners: -37.7 to 47.9 mV in the run ``signoff run signoff/rail.toml`` (schematic). The step is revisited once the pump is extracted.
      - Row ``function`` (codes 0 and 15).
    * - R5
      - The non-overlap gap was checked at VCLK 1.35 V only. At VCLK 2.35 V and ss_cold it fell to 0.2 ns, the phases overlapped, and stage 2 returned charge to VOUT in steps of 50 to 380 mV.
@@ -115,7 +115,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R11
      - At ss_cold VOUT rang near 155 kHz with a damping ratio of about 0.2, and the bias current fell to 0.69 uA.
      - serious
-     - A 150 kohm zero resistor in series with the Miller capacitor, and ib_ldo from VREF across a 1.2 Mohm resistor (0.93 to 1.07 uA). ``ldo_loop`` gives 78.6 to 92.7 degrees, and ``loop_step`` an overshoot of 3.3% or less on VCLK and 1.7% or less on VOUT at every corner. At ss_cold the start-up at code 8 still rings near 140 kHz.
+     - A 150 kohm zero resistor in series with the Miller capacitor, and ib_ldo from VREF across a 1.2 Mohm resistor (0.93 to 1.07 uA). ``ldo_loop`` gives 78.6 to 92.7 degrees, and ``loop_step`` an overshoot of 3.3% or less on VCLK and 1.7% or less on VOUT at every corner. With the zero resistor alone, VOUT at ss_cold still rang near 140 kHz after start-up at code 8 and moved 10 to 12 mV before the first decision. With the ladder's taps 31 mV lower (R4) it moves 0.26 mV or less (``signoff run``). Why the lower taps removed the ring was not traced.
      - Rows ``ldo_pm``, ``loop_step_vclk``, ``loop_step_vout``, ``drift8`` and ``settle``. Fault ``ldo_miller_quarter``.
    * - R12
      - The leaf schematics have no wires.
@@ -148,10 +148,53 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - None yet. The latch kick needs capacitance on lp and ln or a tail that does not discharge to VSS in reset. Listed in the pending list.
      - Row ``stress_lv``.
 
-Run time of the rail bench
---------------------------
+Solver accuracy
+---------------
 
-The rail bench runs 62 us. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs.
-The solver tolerances of the rail and core testbenches are loosened (reltol 3e-3, trtol 10), which halved the time of a 5 us slice and moved it by less than 3 mV.
+Each loose deck was run against a copy of itself at reltol 1e-4, at tt, by ``make accuracy`` (schematic, the circuit of the commit that introduced the study, before the ladder's taps moved by 31 mV). The bounds are 2 mV on means and 10% on ripple.
 
-In ``.ci/run`` on a clean clone on an 8-core machine, with all seven rail runs side by side, each rail run took 1194 to 1466 s of ngspice time (1260 to 1369 s at tt, 1336 to 1466 s at ss_cold, 1194 to 1236 s at ff_hot), and the whole sign-off took 24.5 minutes. CI prints each run's time after sign-off. On a 2-core machine the same sign-off would take about four times as long.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (core, code 15)
+     - reltol 3e-3, trtol 10, abstol 1e-10, chgtol 1e-13
+     - reltol 1e-3, default tolerances
+     - reltol 1e-4
+   * - VOUT at 2 uA (V)
+     - -4.454
+     - -4.454
+     - -4.454
+   * - VOUT at 20 uA (V)
+     - -4.373
+     - -4.370
+     - -4.370
+   * - load regulation (mV)
+     - 81.4
+     - 84.3
+     - 84.2
+   * - ripple over 10 us (mV)
+     - 16.3
+     - 9.38
+     - 9.12
+   * - drift of the period means over the ripple span (mV)
+     - 7.38
+     - 1.68
+     - 1.41
+   * - CPU (s)
+     - 359
+     - 436
+     - 1717
+
+The first column fails the study on ripple and on VOUT at 20 uA. Its wander and ripple came from the loose trtol, abstol and chgtol, since reltol 1e-3 with them kept (14.7 mV of ripple, 7.2 mV of wander) was no better. The core deck now runs at reltol 1e-3 with the default tolerances.
+
+RAIL_ACCURACY
+
+Crossings
+---------
+
+CROSSINGS
+
+Run time
+--------
+
+RUN_TIME

@@ -34,27 +34,40 @@ The output comes from a two-stage cross-coupled negative charge pump whose clock
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet) at the typical corner (tt, VDD 3.3 V, VDDL 1.8 V, 27 C), from the run `signoff run signoff/rail.toml`, which CI makes on every landing. The logic runs as its gate-level netlist in d_cosim behind the kit's cells as transistors. Errors are VOUT minus the code's setting, averaged over the last microsecond of each code window.
+Every figure below comes from the schematics (no block is drawn yet), from the run `signoff run signoff/rail.toml` that `.ci/run` makes, here on a clean clone. Corners are tt (VDD 3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (3.6 V, 1.98 V, 125 C, low ones). The logic runs as its gate-level netlist in d_cosim behind the kit's cells as transistors. Errors are VOUT minus the code's setting, averaged over the last microsecond of each code window, at codes 0 (after start-up), 15, 0 (after 15) and 8. Where a row has two loads, the range covers 2 and 20 uA.
 
-| Figure | Bench | 2 uA | 20 uA | Limit |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | rail | 32.9 | 32.8 | 40 |
-| error at code 8 after trim (mV) | rail | 10.9 | 0.5 | +-50 |
-| error at code 8 before trim (mV) | rail | -184.5 | -100.0 | reported |
-| error at code 0 after start-up, then after 15 to 0 (mV) | rail | -5.8, -5.2 | 5.5, 5.8 | +-50 |
-| error at code 15 (mV) | rail | 25.2 | -4.2 | +-50 |
-| READY after EN (us) | rail | 30.5 | 30.5 | |
+| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | 40 | 32.8 to 33.0 | 33.1 to 36.6 | 32.8 to 33.0 |
+| error at code 8 after trim (mV) | +-50 | -3.8 to 1.7 | -1.1 to 15.6 | -4.9 to -1.9 |
+| error at codes 0, 15, 0 and 8 (mV) | +-50 | -26.6 to 39.4 | -17.0 to 47.9 | -37.7 to 34.4 |
+| error at code 8 before trim, reported (mV) | | -62.2 to 22.3 | -63.5 to 12.7 | -59.8 to 35.6 |
+| supply current, both supplies, code 8, 10 uA (uA) | 600 | 342 | | |
+| load regulation at code 15, 2 to 20 uA (mV) | 250 (stretch 120) | 84.0 | 75.8 | 95.2 |
+| ripple at 20 uA, code 15, over 10 us (mV peak to peak) | 25 | 9.4 | 9.6 | 8.6 |
+| LDO phase margin at codes 0 and 15 (deg) | 45 | 83.8, 90.5 | 88.4, 92.7 | 78.6, 86.9 |
+| bias start-up to pgood (us) | 5 | 0.41 | 0.91 | 0.17 |
+| comparator offset sigma, 30 samples (mV) | 2 | 0.92 | 0.89 | 0.95 |
 
-| Figure | Bench | Value | Limit |
-|---|---|---|---|
-| supply current, both supplies, code 8, 10 uA (uA) | rail | 340.7 | 600 |
-| load regulation at code 15, 2 to 20 uA (mV) | core | 87.9 | 250 (stretch 120) |
-| ripple at 20 uA, code 15 (mV peak to peak) | core | 14.7 | 25 |
-| LDO phase margin at code 0 and code 15 (deg) | ldo_loop | 60.6, 65.9 | 45 |
-| bias start-up to pgood (us) | bias_start | 0.56 | 5 |
-| comparator offset sigma, 30 samples (mV) | comp_offset | 1.51 | 2 |
+Rows of the project's own:
 
-At ss_cold the output is still moving when the search takes its first decision, so the error at code 8 after trim is 62 mV (2 uA) and 96 mV (20 uA) there. Those rows stand in `signoff/pending` with their figures. Every other transistor row is met at tt, ss_cold and ff_hot. Load regulation and ripple are binding on the extracted core, and stay judged on schematics until the pump and drivers are drawn.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VOUT's drift before the first decision (mV) | +-5 | -0.06 | 0.05 to 0.26 | -0.06 to -0.04 |
+| drift of the period means in the last microsecond of each code window (mV) | 5 | 5.17 | 4.81 | 4.59 |
+| drift over the core's 10 us ripple span (mV) | 5 | 1.75 | 1.92 | 0.89 |
+| overshoot of VCLK and VOUT after a reference step, codes 0 and 15 (%) | 20 | 3.3, 1.5 | 1.0, 1.4 | 1.0, 1.7 |
+| smallest non-overlap gap, VCLK 1.35 to 2.35 V (ns) | at least 1 | 4.2 | 6.0 | 3.5 |
+| current with EN low from VREF, VDD and VDDL (nA) | 10, 1000, 1000 | 0.001, 0.25, 64 | 0.001, 0.15, 47 | 0.17, 38, 885 |
+| preamplifier gain (V/V) | at least 10 | 35.5 | 56.0 | 23.3 |
+| comparator offset without mismatch (mV) | +-0.1 | -0.0005 | -0.0024 | -0.0016 |
+| largest voltage across a MIM at VDD 3.6 V, code 15, trim 31 (V) | 5.0 | | 4.74 | 4.73 |
+| largest g5v0d10v5 gate and drain-source voltage, same case (V) | 5.5, 10.5 | | 4.94, 4.27 | 4.62, 4.04 |
+| largest voltage on a 1.8 V device, same case (V) | 1.98 | | 2.29 | 3.26 |
+
+Two rows are missed and stand in `signoff/pending` with their reasons. The code-0 window after the step from 15 is 7 us long and ends with 5.17 mV of drift at tt and 2 uA. In the stress testbench the comparator's latch kicks its preamplifier outputs to about -1.3 V at each reset edge, and at ff_hot, where VDDL is itself 1.98 V, switching kicks of 20 to 270 mV past a rail read over 1.98 V on several 1.8 V devices. Load regulation and ripple are binding on the extracted core, and stay judged on schematics until the pump and drivers are drawn.
+
+The rows of the model, the logic's bench and its flow are not built yet.
 
 ![VOUT and READY at tt](doc/rail_tt.png)
 
@@ -63,12 +76,14 @@ At ss_cold the output is still moving when the search takes its first decision, 
 | Folder | Contents |
 |---|---|
 | cells/ | the seven leaf cells as xschem schematics |
-| spice/ | the level above (`titrate_rail.spice`) and the d_cosim wrapper of the logic |
+| spice/ | the level above (`titrate_rail.spice`: the core of ladder, LDO, drivers, pump and divider with the pump's well junctions, and the whole rail) and the d_cosim wrapper of the logic |
 | rtl/ | `sar_ctrl.sv` and its Yosys script |
 | benches/ | ngspice testbenches, one a bench of signoff/rail.toml |
 | titrate/ | waveform measurements and plots used by the benches |
 | tools/ | netlist writer for the synthesised logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| sweeps/ | configurations of the runs made once outside CI: crossings and solver accuracy |
+| tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
 | doc/ | design review, design failures, plots |
 
 ## Use
@@ -82,5 +97,10 @@ Run the rail at the typical corner, print its figures and write `doc/rail_tt.png
 Run the tests of the measurement code:
 
     make test
+
+Run each block's shortest testbench at the corners beyond the sign-off's (ff at 125 C and low supply, ss with low resistors and capacitors, ff with high ones), and the rail and core testbenches against copies at reltol 1e-4:
+
+    make crossings
+    make accuracy
 
 Sign-off is `signoff run signoff/rail.toml` (or `make signoff`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which gives the reason for each open row and each part not built yet.

@@ -45,6 +45,7 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The core current came out at 2.2 uA with a 39 kohm resistor sized for weak inversion, while the core runs in moderate inversion. Fix: 65 kohm.
 - The beta multiplier's current rose with temperature through the mobility, 0.69 uA at ss_cold and 1.68 uA at ff_hot, which starved the LDO at ss_cold. Fix: ib_ldo comes from VREF held across a 1.2 Mohm res_high_po by a small amplifier and follower, 0.93 to 1.07 uA. ib_cmp still comes from the beta multiplier.
 - The start-up pull-up was four 0.42/20 PMOS in series with their gates on en_hb. At the enable edge their channels formed from inner nodes with almost no capacitance, and the stress testbench read those nodes at -26 V, 27 V from gate to drain, at any solver tolerance. Fix: the long gates are held on at VSS and a 0.42/1 PMOS at the top switches the chain.
+- After the long gates were held on, the chain's inner nodes still read -23 V at the enable edge, because the top switch turned the chain's channels on at that edge. Fix: the chain stays on from VDD at all times and the switch sits below it, so that no long channel forms at the edge; the stress testbench then reads 4.94 V at most on any g5v0d10v5 gate.
 
 ## pump
 
@@ -64,4 +65,8 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The first whole-rail run reported its code-15 window as code 14, because the deck never raised CODE bit 0. The figure script decodes the applied code from the CODE waveforms, so the slip showed at once. Fix: bit 0 now follows the other bits.
 - One rail run took 55 minutes with default tolerances (tt, three runs side by side). Fix: reltol 3e-3, trtol 10 and looser absolute tolerances in the rail and core testbenches. A 5 us start-up slice took 84 s instead of 158 s and moved by less than 3 mV.
 - Forcing the XSPICE truncation tolerance to 3 (`set xtrtol=3`) cut a rail run at tt and 20 uA from 2,043 s to 1,284 s of CPU, but the search ended at trim 11 instead of 10 and every code error moved by 16 to 25 mV. The solver no longer resolved the comparator's decisions. Not used.
-- At ss_cold the error at code 8 after trim is 62 mV (2 uA) and 96 mV (20 uA). VOUT still moves by 110 to 115 mV in the 2 us before the first strobe, so the MSB is decided before the output has settled. Not fixed yet: the settling at ss_cold (bias current 0.69 uA there, LDO start-up and pump) must be traced before T_START or the LDO's slew is changed.
+- At ss_cold the error at code 8 after trim was 62 mV (2 uA) and 96 mV (20 uA), because VOUT still moved by 110 to 115 mV in the 2 us before the first strobe. Fix: the LDO's zero resistor and an ib_ldo that holds over temperature (ldo and bias above). The error is now -10.3 mV (2 uA) and 25.4 mV (20 uA) there, but VOUT still moves 10 to 12 mV before the first decision (drift8, open).
+- Other solver settings were tried on a whole rail run at tt and 20 uA against the run at reltol 3e-3 (2,043 s of CPU, error8 9.2 mV). bypass = 1 took 1,605 s and moved the code errors by 2.9 to 5.3 mV. reltol 1e-2 moved them by 20 mV. itl4 = 30 changed nothing, because the rejected time points are rejected by truncation error, not by convergence. Gear integration was slower and was stopped after 48 minutes. None is used.
+- Merging resistor units, the VREF switch and the pump's new boost drive left code 0 at -54.5 mV after start-up at ss_cold and 2 uA, just past the 50 mV limit, while it read -7.5 mV at 20 uA (rail testbench, schematic). The ladder's bottom had been sized for the pump's loss at a middle load, so light loads sat low at code 0 and high at code 15. Fix: the taps moved down by 31 mV (0.704 to 1.094 V, step unchanged), which moves code 0 up and code 15 down about their trimmed code 8 and centres the untrimmed error in the trim range.
+- With T_START raised from 100 to 150 cycles, drift8_mv at ss_cold and 20 uA fell from -10 to -5.35 mV, still past 5 mV, and start-up took 38.4 us against the 40 us limit. Not used.
+- The core testbench at reltol 3e-3 with trtol 10, abstol 1e-10 and chgtol 1e-13 read the ripple at tt as 16.3 mV where a reltol 1e-4 run of the same deck read 9.1 mV, and its period means wandered by 7.4 mV against 1.4 mV. At ff_hot the same settings read 29.2 mV of ripple, past the 25 mV limit. reltol 1e-3 alone with those loose settings still read 14.7 mV. Fix: the core deck runs at reltol 1e-3 with the default tolerances, 9.4 mV of ripple and 1.7 mV of wander at tt.

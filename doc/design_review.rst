@@ -187,14 +187,64 @@ Each loose deck was run against a copy of itself at reltol 1e-4, at tt, by ``mak
 
 The first column fails the study on ripple and on VOUT at 20 uA. Its wander and ripple came from the loose trtol, abstol and chgtol, since reltol 1e-3 with them kept (14.7 mV of ripple, 7.2 mV of wander) was no better. The core deck now runs at reltol 1e-3 with the default tolerances.
 
-RAIL_ACCURACY
+The rail deck's comparison was started on the same circuit, at tt and 20 uA. Its run at reltol 3e-3 gave errors of 8.4, -2.6, 12.6 and 2.4 mV at codes 0, 15, 0 and 8, untrimmed8 -96.9 mV and settle figures of 0.39 to 4.26 mV. The reltol 1e-4 run had not finished after more than two hours of CPU, so the rail's loose tolerance is not yet shown to hold on this circuit. It is listed in the pending list. On the first circuit, the same comparison held within 0.3 mV.
 
 Crossings
 ---------
 
-CROSSINGS
+Each block's shortest testbench was run once by ``make crossings`` (schematic) at three corners beyond the sign-off's: ff_hot_low (ff, 125 C, VDD 3.0 V, VDDL 1.62 V, low resistors and capacitors), ss_lowrc (ss, -40 C, 3.0 V, 1.62 V, low resistors and capacitors) and ff_highrc (ff, 125 C, 3.6 V, 1.98 V, high resistors and capacitors). Slow and cold is the sign-off's own ss_cold. No block stopped working and every row was met, so no case was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_lowrc
+     - ff_highrc
+   * - load regulation, code 15 (mV)
+     - 95.6
+     - 95.0
+     - 75.4
+   * - ripple at 20 uA over 10 us (mV)
+     - 9.37
+     - 9.24
+     - 10.1
+   * - LDO phase margin, codes 0 and 15 (deg)
+     - 78.1 to 86.5
+     - 81.3 to 84.6
+     - 85.1 to 93.3
+   * - loop-step overshoot, VCLK and VOUT (%)
+     - 2.5, 1.4
+     - 2.0, 1.0
+     - 5.4, 2.1
+   * - bias start-up (us)
+     - 0.24
+     - 0.48
+     - 0.31
+   * - smallest non-overlap gap (ns)
+     - 4.72
+     - 6.02
+     - 3.46
+   * - pump gain at VCLK 1.9 V and 20 uA
+     - 0.959
+     - 0.960
+     - 0.967
+   * - preamplifier gain (V/V)
+     - 22.4
+     - 33.2
+     - 39.1
+   * - comparator offset without mismatch (mV)
+     - -0.0015
+     - 0.0003
+     - -0.0037
+   * - current with EN low from VREF, VDD and VDDL (nA)
+     - 0.11, 34.6, 458
+     - 0.001, 0.15, 47.8
+     - -0.17, 40.0, 885
 
 Run time
 --------
 
-RUN_TIME
+The rail bench runs 62 us. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs. Because of the XSPICE devices ngspice forces trtol to 1, so the deck's reltol of 3e-3 sets its cost. Merging the series resistor units took 359 res_high_po devices out of the LDO and 117 out of the divider. Its effect on the rail's run time was not measured apart from the other changes. Device evaluation takes about 70% of a run (911 s of 1,284 s in one rail run at tt), and most of it is the 560 transistors.
+
+In ``.ci/run`` on a clean clone on an 8-core machine, with a long reference run beside it, the sign-off took 2,815 s. Its ngspice runs took 17,100 s (285 minutes) of CPU, of which the seven rail runs took 1,730 to 2,060 s each, the three core runs 440 s each and the stress runs 400 s each. That is over the 90-minute budget, and on a 2-core machine the same sign-off would take close to the 120-minute limit. ``.ci/run`` prints its own CPU time from now on. The budget stays in the pending list.

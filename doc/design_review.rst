@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Solver accuracy
 ---------------
 
-Each loose deck was run against a copy of itself at reltol 1e-4, at tt, by ``make accuracy`` (schematic, the circuit of the commit that introduced the study, before the ladder's taps moved by 31 mV). The bounds are 2 mV on means and 10% on ripple.
+Each loose deck was run against a copy of itself at reltol 1e-4, at tt, by ``make accuracy`` (schematic, on the circuit before the ladder's taps moved by 31 mV). The bounds are 2 mV on means and 10% on ripple.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,32 @@ Each loose deck was run against a copy of itself at reltol 1e-4, at tt, by ``mak
 
 The first column fails the study on ripple and on VOUT at 20 uA. Its wander and ripple came from the loose trtol, abstol and chgtol, since reltol 1e-3 with them kept (14.7 mV of ripple, 7.2 mV of wander) was no better. The core deck now runs at reltol 1e-3 with the default tolerances.
 
-The rail deck's comparison was started on the same circuit, at tt and 20 uA. Its run at reltol 3e-3 gave errors of 8.4, -2.6, 12.6 and 2.4 mV at codes 0, 15, 0 and 8, untrimmed8 -96.9 mV and settle figures of 0.39 to 4.26 mV. The reltol 1e-4 run had not finished after more than two hours of CPU, so the rail's loose tolerance is not yet shown to hold on this circuit. It is listed in the pending list. On the first circuit, the same comparison held within 0.3 mV.
+The rail deck, at tt and 20 uA on the same circuit, holds within 0.31 mV on every figure, so its reltol of 3e-3 stands (trtol is forced to 1 there by the XSPICE devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (rail, tt, 20 uA)
+     - reltol 3e-3
+     - reltol 1e-4
+   * - error at codes 0, 15, 0 and 8 (mV)
+     - 8.42, -2.56, 12.65, 2.40
+     - 8.26, -2.24, 12.54, 2.53
+   * - error at code 8 before trim (mV)
+     - -96.89
+     - -97.20
+   * - drift of the period means in the last microsecond of each window (mV)
+     - 0.39, 1.61, 4.26, 0.52
+     - 0.39, 1.56, 4.29, 0.52
+   * - drift before the first decision (mV)
+     - -0.009
+     - -0.023
+   * - start-up (us)
+     - 33.02
+     - 33.02
+   * - CPU (s)
+     - 1,898
+     - 8,905
 
 Crossings
 ---------

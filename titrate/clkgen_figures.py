@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from titrate.measure import MeasureError, _check
+from titrate.measure import MeasureError, check_waveform
 from titrate.rail_figures import read_wrdata
 
 PHASES = ["fa1", "fb1", "fa2", "fb2"]
@@ -19,7 +19,7 @@ LEVEL = 0.1
 
 def crossings(time, value, level, rising):
     """Times at which value crosses level in one direction, interpolated."""
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     above = value > level
     steps = np.flatnonzero(above[1:] != above[:-1])
     steps = steps[above[steps + 1] == rising]

@@ -6,7 +6,7 @@ class MeasureError(ValueError):
     """A waveform that cannot give the figure asked of it."""
 
 
-def _check(time, value):
+def check_waveform(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -34,14 +34,14 @@ def _window(time, value, start, stop):
 
 def mean_over(time, value, start, stop):
     """Time-weighted mean of value between start and stop."""
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     t, v = _window(time, value, start, stop)
     return float(np.trapezoid(v, t) / (stop - start))
 
 
 def ripple_pp(time, value, period, stop, periods):
     """Peak-to-peak over a whole number of clock periods that end at stop."""
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     if period <= 0 or periods < 1:
         raise MeasureError("period must be positive and at least one period taken")
     t, v = _window(time, value, stop - periods * period, stop)
@@ -50,7 +50,7 @@ def ripple_pp(time, value, period, stop, periods):
 
 def period_means(time, value, period, stop, periods):
     """Means over each of the whole clock periods that end at stop, oldest first."""
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     if period <= 0 or periods < 1:
         raise MeasureError("period must be positive and at least one period taken")
     _window(time, value, stop - periods * period, stop)
@@ -69,7 +69,7 @@ def settling_time(time, value, target, band, start, stop):
 
     Raises MeasureError when the value is still outside the band at stop.
     """
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     if band <= 0:
         raise MeasureError("band must be positive")
     t, v = _window(time, value, start, stop)
@@ -89,7 +89,7 @@ def settling_time(time, value, target, band, start, stop):
 
 def first_crossing(time, value, level, rising=True, start=None):
     """Time at which value first crosses level in the given direction after start."""
-    time, value = _check(time, value)
+    time, value = check_waveform(time, value)
     begin = time[0] if start is None else start
     above = value > level
     steps = np.flatnonzero((above[1:] != above[:-1]) & (time[1:] > begin))

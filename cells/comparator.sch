@@ -140,12 +140,12 @@ C {devices/lab_pin.sym} 1180 -900 0 0 {name=l71 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1220 -870 0 0 {name=l72 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l73 sig_type=std_logic lab=VDDL}
 T {w/l 8/0.3, 2 fingers: fast decision, L = 0.3 to limit leakage while off} 1260 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -780 0 0 {name=Mlatch_in[1:0] L=1 W=8 nf=2 mult=1 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -780 0 0 {name=Mlatch_in[1:0] L=0.5 W=4 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} 1220 -810 0 0 {name=l74 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1180 -780 0 0 {name=l75 sig_type=std_logic lab=lp,ln}
 C {devices/lab_pin.sym} 1220 -750 0 0 {name=l76 sig_type=std_logic lab=xp,xn}
 C {devices/lab_pin.sym} 1220 -780 0 0 {name=l77 sig_type=std_logic lab=VDDL}
-T {w/l 8/1: 2.9 mV sigma before the preamplifier gain of 23 to 60} 1260 -790 0 0 0.2 0.2 {}
+T {w/l 4/0.5: small, because its gate charge kicks lp and ln at reset; 5.8 mV sigma before the gain of 23 to 60} 1260 -790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -660 0 0 {name=Mlatch_p[1:0] L=0.5 W=4 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} 1220 -690 0 0 {name=l78 sig_type=std_logic lab=xp,xn}
 C {devices/lab_pin.sym} 1180 -660 0 0 {name=l79 sig_type=std_logic lab=sn,sp}
@@ -222,3 +222,7 @@ C {devices/lab_pin.sym} 1780 -780 0 0 {name=l145 sig_type=std_logic lab=VDDL,en}
 C {devices/lab_pin.sym} 1820 -750 0 0 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 -780 0 0 {name=l147 sig_type=std_logic lab=VSS}
 T {w/l 1/0.5} 1860 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=Ckick[1:0] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -330 0 0 {name=l200 sig_type=std_logic lab=lp,ln}
+C {devices/lab_pin.sym} 1000 -270 0 0 {name=l201 sig_type=std_logic lab=VSS,VSS}
+T {7x7 um: holds lp and ln above VSS when the latch resets, 20 ns with R2p and R2n} 1060 -310 0 0 0.2 0.2 {}

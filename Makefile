@@ -9,9 +9,9 @@ HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists rtl venv test rail-tt signoff crossings accuracy clean
+.PHONY: all netlists rtl venv test layout extracted rail-tt signoff crossings accuracy clean
 
-all: netlists rtl venv
+all: netlists rtl venv layout extracted
 
 venv: $(VENV)/done
 
@@ -46,6 +46,32 @@ accuracy: all
 	signoff sim sweeps/accuracy.toml core core_ref --corner tt --out build/accuracy/core
 
 netlists: $(NETLISTS)
+
+# pump and clkgen, drawn by one script with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := pump clkgen
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/cells.tcl
+	@mkdir -p $(@D)
+	CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/cells.tcl > $(@D)/$*.log 2>&1 </dev/null || { tail -30 $(@D)/$*.log; exit 1; }
+	@test -s $@ || { tail -30 $(@D)/$*.log; exit 1; }
+
+# Magic's flat extraction, capacitance only, with each transistor's fingers merged
+# back into one device, which the benches simulate three times faster
+extracted: $(LAYOUTS:%=build/extracted/merged/%.spice)
+
+build/extracted/merged/%.spice: build/layout/%.gds build/cells/%.spice tools/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract layout/extract.toml $* > build/extracted/$*.log 2>&1 || { tail -20 build/extracted/$*.log; exit 1; }
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice -o $@
+
+# pictures of the drawn cells for doc/, from a Python that has the klayout module
+PYTHON_EXE ?= python3
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # xschem needs its own folder under HOME, and undo in memory for parallel runs
 build/cells/%.spice: cells/%.sch

@@ -19,14 +19,8 @@ ren en_src en 50
 xclkgen clk en vclk fa1 fb1 fa2 fb2 ba bb vdd vddl 0 clkgen
 xpump fa1 fb1 fa2 fb2 ba bb vout mid vdd 0 pump
 
-* wire loads as in the level above
+* wire load as in the level above
 cw_vclk vclk 0 0.5p
-cw_fa1 fa1 0 0.4p
-cw_fb1 fb1 0 0.4p
-cw_fa2 fa2 0 0.4p
-cw_fb2 fb2 0 0.4p
-cw_ba ba 0 0.2p
-cw_bb bb 0 0.2p
 
 * gate driver load, 20 uA that stops at 0 V
 cload vout 0 100p

@@ -5,9 +5,9 @@ titrate-rail core: load regulation and ripple at code 15, trim 16
 .csparam tend={tend}
 
 * against a reltol 1e-4 run at tt, trtol 10 with loose abstol and chgtol read the
-* ripple 60% high and let VOUT wander by 7 mV; reltol 1e-3 at the default tolerances
-* stayed within 3% on ripple and 0.3 mV on VOUT
-.option reltol=1e-3
+* ripple 60% high and let VOUT wander by 7 mV; with the extracted pump and drivers
+* reltol 1e-3 read it 57% high, and 5e-4 stayed within 1% and 0.1 mV
+.option klu reltol=5e-4
 
 * supplies and reference
 vvdd vdd 0 {vdd}

@@ -38,15 +38,9 @@ djunction a c pwell_dnw_junction area={area} pj={perim}
 * output sensing
 xlsdiv VREF en_run VOUT vcmp VDDL VSS lsdiv
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks; clkgen abuts the pump, and both are extracted
 cw_vtap vtap VSS 30f
 cw_vclk vclk VSS 0.5p
-cw_fa1 fa1 VSS 0.4p
-cw_fb1 fb1 VSS 0.4p
-cw_fa2 fa2 VSS 0.4p
-cw_fb2 fb2 VSS 0.4p
-cw_ba ba VSS 0.2p
-cw_bb bb VSS 0.2p
 cw_vout VOUT VSS 0.3p
 cw_vcmp vcmp VSS 40f
 .ends titrate_core

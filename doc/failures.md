@@ -13,6 +13,8 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 
 - With EN low the input stage kept switching at 10 MHz, and the off-state current from VDDL at ff_hot was 2.48 uA for the whole rail (off_state testbench). The clk inverter charged the non-overlap latch's gates every cycle. Fix: the input stage is a NAND of clk and en, which cut the figure to 1.51 uA.
 
+- Magic extracts each finger of the drivers as its own transistor, 370 devices where the schematic has 110, and the clkgen testbench took 260 s instead of 86 s at tt. Fix: the extracted netlists are simulated with each transistor's fingers merged back into one device of the summed width and diffusion, with nf set (tools/merge_fingers.py). The clkgen testbench then took 78 s and gave the same gaps to 1 ps (13.105 against 13.106 ns at VCLK 2.35 V).
+
 ## comparator
 
 - The latch showed a systematic offset of about 25 mV at its input (tt), favouring its last decision. Its outputs drove the SR latch directly, whose Miller load depends on the stored state. Fix: inverters between the latch and a NAND SR latch.
@@ -22,6 +24,7 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The first offset testbench referenced a second copy of the divider, whose own ratio mismatch leaked into the figure. Fix: the testbench reads the comparator's own input node 1 ns before each deciding edge.
 - The resistor-loaded preamplifier reached a gain of only 4.8 to 8.2, because its gain is gm/I times the drop across the loads and the cascode's headroom caps that drop (0.13 V of source-drain voltage at ff_hot). Fix: a second stage, an lvt pair of 40/1 with 130 kohm loads, for a total gain of 23 to 60 (schematic, comp_offset).
 - The bias diode sat outside the enable switch while the tail mirrors were behind it, so the weak-inversion mirrors lost about 20% of their current to the switch's 10 mV drop. Fix: the diode's source is on the switched node.
+- At each reset the latch's input pair drains fell from VDDL to VSS and pulled the second-stage outputs lp and ln to about -1.3 V through the 8/1 devices' gate capacitance, which put 3.26 V from drain to well on the second-stage pair at ff_hot (stress testbench). Those nodes have only the 130 kohm loads behind them. Fix: the latch input pair is 4/0.5, a quarter of the gate area, and 7 x 7 um MIM capacitors hold lp and ln. The comparator now reads at most 2.24 V there (its SR latch, a switching edge at VDDL 1.98 V), with gain, systematic offset and kick unchanged in comp_offset.
 - With en low the SR latch could come out of the operating point at mid-rail and draw 180 uA through the output buffer, because no strobe came to resolve it. Fix: en low forces the latch to out low, with a matching dummy on the other side.
 - With en low at ff_hot the comparator leaked 1.2 uA from VDDL through its 0.15 um devices. Fix: L = 0.5 on the static gates, 0.3 on the latch tail and an 8/0.5 enable switch, now 11 to 18 nA.
 - Each sample of the offset testbench took 14 to 19 s, set by its 206 strobes. Fix: a DC sweep finds the preamplifier's balance point first, and the ramp takes 96 strobes around it, about 9 s. Over five seeds at ff_hot the two benches agree within 0.05 mV.
@@ -53,6 +56,7 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 
 - A first start-point guess for the output assumed a gain of 0.94 and was 140 mV off, against an output time constant of about 0.6 us. Fix: -1.98 VCLK + 4.9 kohm x I.
 - The stage-2 boost capacitors were driven by VDD-swing phases referenced to ground, so they saw VDD plus the depth of mid (5.5 to 5.8 V at VDD 3.6 V), and the gates swung 0.94 VDD below mid, up to 5.75 V from their n-well at VSS. Fix: they are driven from the stage-1 boost gates, sized 11/11 um for a swing of 0.64 to 0.72 VDD, and the stage-2 PMOS switches are 60 um wide to make up for it (stress testbench, schematic).
+- The first drawn pump read a voltage gain of 0.940 at tt and 0.933 at ff_hot (extracted, pump_gain), against 0.964 and 0.959 on the schematic. Every row of the capacitor array was crossed by eight full-width m5 buses over the other nets' plates, and the top-plate spines ran side by side, so each top plate coupled 266 to 280 fF into nets of the opposite phase (99 fF from ta1 to tb1). Fix: the array rows are grouped by phase, each bus runs only to its own spine, and a VSS track separates the two stages' top-plate spines. The coupling to the opposite phase is now 13 to 17 fF a plate, and the gain reads 0.961, 0.965 and 0.955 at tt, ss_cold and ff_hot with the dummy ring around the array.
 - The kit's diode_pw2dn card carries a series resistance of 900e-12 ohm divided by the area, below what double precision resolves at a well potential of a few volts, so each well leaked about 0.1 mA of solver error and VOUT at 2 uA moved from -3.75 V to -3.44 V in pump_char. Fix: the project card pwell_dnw, the kit's card with rs = 0, with the same capacitance and current at 0 V.
 
 ## lsdiv
@@ -70,3 +74,7 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - Merging resistor units, the VREF switch and the pump's new boost drive left code 0 at -54.5 mV after start-up at ss_cold and 2 uA, just past the 50 mV limit, while it read -7.5 mV at 20 uA (rail testbench, schematic). The ladder's bottom had been sized for the pump's loss at a middle load, so light loads sat low at code 0 and high at code 15. Fix: the taps moved down by 31 mV (0.704 to 1.094 V, step unchanged), which moves code 0 up and code 15 down about their trimmed code 8 and centres the untrimmed error in the trim range.
 - With T_START raised from 100 to 150 cycles, drift8_mv at ss_cold and 20 uA fell from -10 to -5.35 mV, still past 5 mV, and start-up took 38.4 us against the 40 us limit. Not used.
 - The core testbench at reltol 3e-3 with trtol 10, abstol 1e-10 and chgtol 1e-13 read the ripple at tt as 16.3 mV where a reltol 1e-4 run of the same deck read 9.1 mV, and its period means wandered by 7.4 mV against 1.4 mV. At ff_hot the same settings read 29.2 mV of ripple, past the 25 mV limit. reltol 1e-3 alone with those loose settings still read 14.7 mV. Fix: the core deck runs at reltol 1e-3 with the default tolerances, 9.4 mV of ripple and 1.7 mV of wander at tt.
+- KLU (`.option klu`) gave the same rail figures as the default sparse solver to 0.02 mV at tt and 20 uA and took 733 s of CPU instead of 1,944 s, so the rail and core decks use it. On top of KLU, `set xtrtol=3` (435 s) moved code 15 by 3.5 mV at ff_hot and 2 uA, and reltol 6e-3 (502 s) moved code 15 by 2.4 mV and drift8 from 0.05 to -4.4 mV at ss_cold and 2 uA, against the same deck at reltol 3e-3. Both fail the 2 mV bound and are not used.
+- With the extracted pump and drivers, the core testbench at reltol 1e-3 read 14.8 mV of ripple and 7.9 mV of drift over its 10 us span at tt, where reltol 1e-4 read 9.37 and 1.38 mV, so the core_settle row failed on solver error. Fix: reltol 5e-4 (9.44 and 1.44 mV, 451 s of CPU against 293 s).
+- The code-15 and code-0 windows of the rail testbench were 7 us long, and with the extracted pump the code-15 window at ss_cold and 2 uA ended with 5.6 mV of drift in its last microsecond. Fix: both windows are 8 us long.
+- `make extracted` first took Magic's netlist from `signoff extract signoff/core.toml`, but once core.toml named the merged netlists as its extraction, that command checked the old merged file instead of extracting, and a changed layout failed to build. Fix: the extraction has its own configuration, layout/extract.toml, which names no extracted netlist.

@@ -350,28 +350,25 @@ proc clkgen_snap {v} {
     return [expr {round($v * 200.0) / 200.0}]
 }
 
-proc clkgen_via1 {x y} {
+# one cut with its landing on the metal below and the metal above, each given as half sizes
+proc clkgen_cut {x y cut half below below_x below_y above above_x above_y} {
     set x [clkgen_snap $x]
     set y [clkgen_snap $y]
-    clkgen_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    clkgen_rect m1 [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
-    clkgen_rect m2 [expr {$x - 0.165}] [expr {$y - 0.13}] [expr {$x + 0.165}] [expr {$y + 0.13}]
+    clkgen_rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    clkgen_rect $below [expr {$x - $below_x}] [expr {$y - $below_y}] [expr {$x + $below_x}] [expr {$y + $below_y}]
+    clkgen_rect $above [expr {$x - $above_x}] [expr {$y - $above_y}] [expr {$x + $above_x}] [expr {$y + $above_y}]
+}
+
+proc clkgen_via1 {x y} {
+    clkgen_cut $x $y via1 0.13 m1 0.13 0.165 m2 0.165 0.13
 }
 
 proc clkgen_via2 {x y} {
-    set x [clkgen_snap $x]
-    set y [clkgen_snap $y]
-    clkgen_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    clkgen_rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    clkgen_rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    clkgen_cut $x $y via2 0.14 m2 0.14 0.185 m3 0.165 0.165
 }
 
 proc clkgen_via3 {x y} {
-    set x [clkgen_snap $x]
-    set y [clkgen_snap $y]
-    clkgen_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    clkgen_rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
-    clkgen_rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    clkgen_cut $x $y via3 0.16 m3 0.16 0.19 m4 0.165 0.165
 }
 
 # via from a gate bar up to m3, its m1 along the bar

@@ -7,9 +7,10 @@ titrate-rail whole circuit: start-up, calibration and code steps
 .csparam tend={tend}
 
 * looser than the defaults to halve the run time; figures are means over whole
-* clock periods, and a 5 us start-up slice moved by less than 3 mV
+* clock periods; with the extracted pump and drivers 3e-3 moved code 15 by 4.8 mV
+* against 1e-3 at ff_hot, where 2e-3 stayed within 0.3 mV
 * klu gives the same figures as the default solver in 38% of the time
-.option klu reltol=3e-3 trtol=10 abstol=1e-10 chgtol=1e-13
+.option klu reltol=2e-3 trtol=10 abstol=1e-10 chgtol=1e-13
 
 * supplies and reference
 vvdd vdd 0 {vdd}

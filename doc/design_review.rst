@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - Load regulation and ripple are binding on the extracted core, but the pump and drivers are still schematics, so the core bench reports a schematic figure that layout coupling could move past the ripple limit.
      - serious
-     - The core bench takes the extracted pump and clkgen once they are drawn. Until then both rows are judged on schematics and the layout items stay in the pending list.
-     - ``core`` bench. Pending items ``pump_layout``, ``clkgen_layout`` and ``core_config``.
+     - The pump and clkgen are drawn, and every bench of the rail (rail, core, loop step, stress, clkgen, off state) simulates Magic's extraction of both, capacitance only, with each transistor's fingers merged into one device. The wire loads that stood in for their wiring are gone. Core bench at tt, extracted, reltol 5e-4: load regulation 83.3 mV, ripple 9.4 mV.
+     - ``core`` bench, rows ``loadreg`` and ``ripple``.
    * - R2
      - Start-up measured only at code 8 hides the code change that follows READY, which can take the output past 40 us.
      - serious
@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R10
      - Wide devices were one finger.
      - minor
-     - The comparator, pump and LDO devices carry the fingers a layout would draw. The rest follows with the drawn schematics.
-     - LVS of pump and clkgen, which comes with their layout (pending list).
+     - The comparator, pump and LDO devices carry the fingers a layout would draw. The pump and clkgen schematics carry the fingers that their layouts draw (the 720/0.5 drivers as 36 fingers of 20 um).
+     - LVS of pump and clkgen in ``signoff run signoff/core.toml``.
    * - R11
      - At ss_cold VOUT rang near 155 kHz with a damping ratio of about 0.2, and the bias current fell to 0.69 uA.
      - serious
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R12
      - The leaf schematics have no wires.
      - serious (for a product)
-     - Not done yet. Listed in the pending list.
+     - pump and clkgen are redrawn with wires, signal left to right and supplies at top and bottom. netgen compared each new netlist with the old one once: pump, "Circuits match uniquely" with no property difference; clkgen, "Circuits match uniquely" (110 devices, 61 nets), with nf the only property changed, on 40 devices. The other five cells are listed in the pending list.
      - netgen against the old netlists, once each cell is redrawn.
    * - R13
      - Comments disagreed with the circuit.
@@ -145,8 +145,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R17
      - The stress bench found 1.8 V devices past 1.98 V: the comparator's StrongARM latch kicks its preamplifier outputs to -1.3 V at each reset edge (3.26 V drain to well at ff_hot, 2.29 V at ss_cold), and at ff_hot, where VDDL is itself 1.98 V, switching kicks of 20 to 270 mV past a rail in clkgen, bias, ladder and ldo read 2.0 to 2.25 V.
      - serious
-     - None yet. The latch kick needs capacitance on lp and ln or a tail that does not discharge to VSS in reset. Listed in the pending list.
+     - The latch input pair is 4/0.5 instead of 8/1, and 7 x 7 um capacitors hold lp and ln, which took the comparator from 3.26 to 2.25 V at ff_hot. At ff_hot VDDL equals the 1.98 V limit, so any edge's overshoot past a rail reads over it, the kit's own inv_1 included (2.08 V). Listed in the pending list with its attempts.
      - Row ``stress_lv``.
+   * - R18
+     - The drawn clkgen's non-overlap gaps are 10.1 to 29.0 ns (extracted, ``signoff run signoff/core.toml``), three times the schematic's 3.5 to 6.0 ns, because the long wires of the logic row load the 0.42/1.3 delay inverters. At ss_cold and VCLK 1.35 V the phases are high for about 17 ns of each 50 ns half period.
+     - minor
+     - None yet. Every row holds with these gaps (load regulation 76.6 to 93.3 mV, pump gain 0.955 or more). The delay chain should be resized for its drawn load, or the logic row compacted.
+     - Row ``clkgen_gap`` (at least 1 ns), rows ``loadreg`` and ``ripple``.
 
 Solver accuracy
 ---------------
@@ -213,6 +218,71 @@ The rail deck, at tt and 20 uA on the same circuit, holds within 0.31 mV on ever
    * - CPU (s)
      - 1,898
      - 8,905
+
+KLU and the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rail deck was run again with KLU (``.option klu``) at reltol 3e-3 and at 1e-4, at tt and 20 uA (schematic, comparator before its latch pair shrank, 7 us windows). KLU alone gave the default solver's figures to 0.02 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (rail, tt, 20 uA)
+     - reltol 3e-3, KLU
+     - reltol 1e-4, KLU
+   * - error at codes 0, 15, 0 and 8 (mV)
+     - 34.38, -26.55, 39.38, 1.67
+     - 34.37, -26.43, 39.29, 1.78
+   * - error at code 8 before trim (mV)
+     - 22.32
+     - 22.38
+   * - drift of the period means in the last microsecond of each window (mV)
+     - 0.38, 1.58, 4.70, 0.57
+     - 0.41, 1.61, 4.67, 0.58
+   * - start-up (us)
+     - 32.78
+     - 32.78
+   * - CPU (s)
+     - 733
+     - 4,040
+
+With the extracted pump and drivers, the core deck at reltol 1e-3 no longer held (tt, code 15):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (core, extracted, tt)
+     - reltol 1e-3
+     - reltol 5e-4
+     - reltol 3e-4
+     - reltol 1e-4
+   * - VOUT at 20 uA (V)
+     - -4.228
+     - -4.225
+     - -4.225
+     - -4.225
+   * - load regulation (mV)
+     - 81.3
+     - 83.3
+     - 83.3
+     - 83.3
+   * - ripple over 10 us (mV)
+     - 14.75
+     - 9.44
+     - 9.38
+     - 9.37
+   * - drift of the period means over the ripple span (mV)
+     - 7.88
+     - 1.44
+     - 1.39
+     - 1.38
+   * - CPU (s)
+     - 293
+     - 451
+     - 574
+     - 820
+
+The core deck runs at reltol 5e-4. The rail deck on the extracted cells at reltol 3e-3 shows the same kind of wobble in its period means (about 3 mV from one half microsecond to the next in the code-15 window at ff_hot and 20 uA), and its comparison with a reltol 1e-4 run on the extracted cells is recorded below once it has run.
 
 Crossings
 ---------

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At ss_cold the output is still moving at the first strobe, so the MSB is decided early.
      - serious
      - LDO slew of at least 1 V/us at ss_cold. T_START counts from pgood.
-     - The rail bench prints ``drift8_mv``, how far VOUT moved in the 2 us before the first strobe, as the row ``drift8`` at 5 mV. In the run ``signoff run signoff/rail.toml`` (schematic) it is 0.26 mV or less at every corner and load, and ``error8`` is -4.9 to 15.6 mV. The first circuit had 110 to 115 mV of drift at ss_cold.
+     - The rail bench prints ``drift8_mv``, how far VOUT moved in the 2 us before the first strobe, as the row ``drift8`` at 5 mV. In the clean-clone CI run (pump and clkgen extracted) it is 0.96 mV or less at every corner and load, and ``error8`` is -5.8 to 3.1 mV. The first circuit had 110 to 115 mV of drift at ss_cold.
    * - D9
      - The budgets disagreed on driver current, edge charge and droop.
      - minor
@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R4
      - The pump's voltage gain is 0.99 rather than the 0.94 the ladder step assumes, so each code step is about 103 mV and codes 0 and 15 sit about 20 mV from their settings after a code-8 trim.
      - minor
-     - The ladder's taps moved down by 31 mV (0.704 to 1.094 V, step unchanged), which centres codes 0 and 15 about the trimmed code 8 over loads and corners: -37.7 to 47.9 mV in the run ``signoff run signoff/rail.toml`` (schematic). The step is revisited once the pump is extracted.
+     - The ladder's taps moved down by 31 mV (0.704 to 1.094 V, step unchanged), which centres codes 0 and 15 about the trimmed code 8 over loads and corners: -37.3 to 44.2 mV in the clean-clone CI run with the pump and clkgen extracted.
      - Row ``function`` (codes 0 and 15).
    * - R5
      - The non-overlap gap was checked at VCLK 1.35 V only. At VCLK 2.35 V and ss_cold it fell to 0.2 ns, the phases overlapped, and stage 2 returned charge to VOUT in steps of 50 to 380 mV.
@@ -90,12 +90,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R6
      - The stage-2 boost capacitors of the pump saw VDD plus the depth of mid, 5.5 to 5.8 V at VDD 3.6 V, against the 5.0 V operating range of cap_mim_m3_1 (SkyWater PDK documentation, device details, "MiM Capacitor"), and the stage-2 PMOS gates came within 5.75 V of their n-well.
      - fatal
-     - The stage-2 boost capacitors are driven from the stage-1 boost gates, sized 11/11 um, and the stage-2 switches are 60 um wide. The bias start-up chain, whose inner nodes read -26 V at the enable edge, is switched below a chain that stays on. In ``stress`` at VDD 3.6 V, code 15 and trim 31 (schematic): MIM 4.74 V (ss_cold) and 4.73 V (ff_hot), g5v0d10v5 gate 4.94 and 4.62 V, drain to source 4.27 and 4.04 V. The 1.8 V devices miss (below).
+     - The stage-2 boost capacitors are driven from the stage-1 boost gates, sized 11/11 um, and the stage-2 switches are 60 um wide. The bias start-up chain, whose inner nodes read -26 V at the enable edge, is switched below a chain that stays on. In ``stress`` at VDD 3.6 V, code 15 and trim 31 (pump and clkgen extracted, the rest schematic, clean-clone CI run): MIM 4.72 V (ss_cold) and 4.71 V (ff_hot), g5v0d10v5 gate 4.67 and 4.35 V, drain to source 4.34 and 4.10 V. The 1.8 V devices miss at ff_hot (R17).
      - Rows ``stress_mim``, ``stress_hv_gate``, ``stress_hv_vds`` and ``stress_lv`` at ss_cold and ff_hot, ``stress_junction`` for the record. Fault ``pump_boost_from_phases``.
    * - R7
      - The comparator's preamplifier had a gain of 4.4 to 5.4, so the latch's offset added and offset sigma was 2.53 mV at ff_hot.
      - serious
-     - A second preamplifier stage (lvt pair 40/1, 130 kohm loads), total gain 35.5 (tt), 56.0 (ss_cold) and 23.2 (ff_hot). Offset sigma over 30 samples 0.92 mV (tt), 0.89 mV (ss_cold) and 0.95 mV (ff_hot), schematic, ``comp_offset``.
+     - A second preamplifier stage (lvt pair 40/1, 130 kohm loads), total gain 35.5 (tt), 56.0 (ss_cold) and 23.2 (ff_hot). Offset sigma over 30 samples 0.91 mV (tt), 0.87 mV (ss_cold) and 1.01 mV (ff_hot), schematic, ``comp_offset``, with the latch input pair at 4/0.5 (R17).
      - Rows ``comp_offset`` (locked, tt), ``comp_offset_ss_cold``, ``comp_offset_ff_hot``, ``comp_gain``, ``comp_systematic`` and ``comp_kick``. Fault ``comparator_finger``.
    * - R8
      - The isolated p-well junctions used diode_pw2nd_05v5 with its series resistance forced to zero, and the deep n-well to substrate junction was missing.
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R9
      - With EN low the ladder and lsdiv drew about 2.3 uA from VREF.
      - minor
-     - Both are cut from VREF by a PMOS switch while en_run is low, lsdiv with its top held at VSS so that no switch sees VOUT. The clock input stage of clkgen is a NAND with en. In ``off_state`` (schematic): VREF -0.17 nA or less, VDD 38 nA and VDDL 885 nA at ff_hot.
+     - Both are cut from VREF by a PMOS switch while en_run is low, lsdiv with its top held at VSS so that no switch sees VOUT. The clock input stage of clkgen is a NAND with en. In ``off_state`` (pump and clkgen extracted): VREF -0.17 nA or less, VDD 43 nA and VDDL 914 nA at ff_hot.
      - Rows ``off_vref``, ``off_vdd`` and ``off_vddl`` at every corner.
    * - R10
      - Wide devices were one finger.
@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R15
      - CI took 232 minutes of CPU.
      - serious
-     - Series resistor units were merged (the LDO went from 583 to 224 instances). bypass, reltol 1e-2 and a forced XSPICE trtol of 3 were each tried on a whole rail run and rejected, because they moved the code errors by 3 to 25 mV. The rail bench still takes 1,300 to 2,200 s a run, so CI stays over its 90-minute budget. Listed in the pending list.
+     - Series resistor units were merged (the LDO went from 583 to 224 instances). KLU gives the same rail figures in 38% of the time. The extracted drivers are simulated with their fingers merged, which keeps clkgen at 110 devices instead of 370. bypass, reltol 6e-3 and 1e-2, and a forced XSPICE trtol of 3 were each tried on a whole rail run and rejected, because they moved the code errors by 2.4 to 25 mV. With the extracted cells the rail deck needs reltol 2e-3 and the core deck 5e-4 (accuracy study below), and CI printed 16,453 s (274 min) of CPU on 8 cores, over its 90-minute budget. Listed in the pending list.
      - ``.ci/run`` prints its CPU time.
    * - R16
      - The ideal current sink pulled the unpowered output to +0.9 to +1.8 V.
@@ -282,7 +282,54 @@ With the extracted pump and drivers, the core deck at reltol 1e-3 no longer held
      - 574
      - 820
 
-The core deck runs at reltol 5e-4. The rail deck on the extracted cells at reltol 3e-3 shows the same kind of wobble in its period means (about 3 mV from one half microsecond to the next in the code-15 window at ff_hot and 20 uA), and its comparison with a reltol 1e-4 run on the extracted cells is recorded below once it has run.
+The core deck runs at reltol 5e-4. The rail deck on the extracted cells at reltol 3e-3 showed the same kind of wobble in its period means (about 3 mV from one half microsecond to the next in the code-15 window at ff_hot and 20 uA, 6.6 mV over its last microsecond), so it was run at several tolerances on the extracted cells (8 us windows, KLU):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (rail, extracted, 20 uA)
+     - reltol 3e-3
+     - reltol 2e-3
+     - reltol 1e-3
+     - reltol 1e-4
+   * - tt: error at codes 0, 15, 0 and 8 (mV)
+     - 36.58, -23.61, 38.02, 3.16
+     - 35.78, -24.54, 37.26, 2.39
+     - 35.80, -24.24, 37.15, 2.66
+     - 35.74, -24.46, 37.07, 2.53
+   * - tt: error at code 8 before trim (mV)
+     - 42.98
+     - 43.40
+     - 43.34
+     - 43.18
+   * - tt: largest drift in the last microsecond of a window (mV)
+     - 2.04
+     - 1.97
+     - 2.01
+     - 1.97
+   * - tt: start-up (us)
+     - 35.17
+     - 34.87
+     - 32.79
+     - 32.79
+   * - ff_hot: error at codes 0, 15, 0 and 8 (mV)
+     - 29.07, -32.55, 30.13, -5.09
+     - 28.98, -37.33, 30.06, -5.82
+     - 28.88, -37.32, 29.87, -6.13
+     - not run
+   * - ff_hot: largest drift in the last microsecond of a window (mV)
+     - 6.59
+     - 1.69
+     - 1.65
+     - not run
+   * - CPU at tt (s)
+     - 1,102
+     - 1,081
+     - 1,391
+     - 4,827
+
+The 3e-3 column comes from the clean-clone CI run, the others from single runs beside it, so their CPU times are not strictly comparable. At ff_hot, 3e-3 moved code 15 by 4.8 mV against 1e-3, past the 2 mV bound, while 2e-3 stayed within 0.3 mV of 1e-3 and, at tt, within 0.2 mV of 1e-4 on every error. The rail deck runs at 2e-3. Its start-up figure at tt and 20 uA reads 2.1 us later than at 1e-3 and 1e-4, because VOUT's approach to the 50 mV band after READY is slow there, so the start-up row is judged with about 2 us of solver uncertainty (worst 36.3 us against 40 us).
+
 
 Crossings
 ---------

@@ -34,42 +34,48 @@ The output comes from a two-stage cross-coupled negative charge pump whose clock
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet), from the run `signoff run signoff/rail.toml` that `.ci/run` makes, here on a clean clone. Corners are tt (VDD 3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (3.6 V, 1.98 V, 125 C, low ones). The logic runs as its gate-level netlist in d_cosim behind the kit's cells as transistors. Errors are VOUT minus the code's setting, averaged over the last microsecond of each code window, at codes 0 (after start-up), 15, 0 (after 15) and 8. Where a row has two loads, the range covers 2 and 20 uA.
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/core.toml` and `signoff run signoff/rail.toml`). The pump and clkgen are simulated as drawn, from Magic's extraction with capacitance only and each transistor's fingers merged into one device. The ladder, LDO, bias, divider and comparator are schematics, and the logic runs as its gate-level netlist in d_cosim behind the kit's cells as transistors. Corners are tt (VDD 3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (3.6 V, 1.98 V, 125 C, low ones). Errors are VOUT minus the code's setting, averaged over the last microsecond of each code window, at codes 0 (after start-up), 15, 0 (after 15) and 8. Where a row has two loads, the range covers 2 and 20 uA.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | 40 | 32.8 to 33.0 | 33.1 to 36.6 | 32.8 to 33.0 |
-| error at code 8 after trim (mV) | +-50 | -3.8 to 1.7 | -1.1 to 15.6 | -4.9 to -1.9 |
-| error at codes 0, 15, 0 and 8 (mV) | +-50 | -26.6 to 39.4 | -17.0 to 47.9 | -37.7 to 34.4 |
-| error at code 8 before trim, reported (mV) | | -62.2 to 22.3 | -63.5 to 12.7 | -59.8 to 35.6 |
-| supply current, both supplies, code 8, 10 uA (uA) | 600 | 342 | | |
-| load regulation at code 15, 2 to 20 uA (mV) | 250 (stretch 120) | 84.0 | 75.8 | 95.2 |
-| ripple at 20 uA, code 15, over 10 us (mV peak to peak) | 25 | 9.4 | 9.6 | 8.6 |
+| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | 40 | 33.0 to 34.9 | 33.2 to 36.8 | 32.8 to 32.9 |
+| error at code 8 after trim (mV) | +-50 | -1.8 to 2.4 | 1.2 to 3.1 | -5.8 to 0.4 |
+| error at codes 0, 15, 0 and 8 (mV) | +-50 | -24.5 to 37.3 | -28.9 to 44.2 | -37.3 to 30.1 |
+| error at code 8 before trim, reported (mV) | | -40.4 to 43.4 | -39.4 to 39.5 | -38.4 to 54.3 |
+| supply current, both supplies, code 8, 10 uA (uA) | 600 | 376 | | |
+| load regulation at code 15, 2 to 20 uA (mV) | 250 (stretch 120) | 83.3 | 78.0 | 92.4 |
+| ripple at 20 uA, code 15, over 10 us (mV peak to peak) | 25 | 9.4 | 9.8 | 9.1 |
 | LDO phase margin at codes 0 and 15 (deg) | 45 | 83.8, 90.5 | 88.4, 92.7 | 78.6, 86.9 |
 | bias start-up to pgood (us) | 5 | 0.41 | 0.91 | 0.17 |
-| comparator offset sigma, 30 samples (mV) | 2 | 0.92 | 0.89 | 0.95 |
+| comparator offset sigma, 30 samples (mV) | 2 | 0.91 | 0.87 | 1.01 |
 
 Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VOUT's drift before the first decision (mV) | +-5 | -0.06 | 0.05 to 0.26 | -0.06 to -0.04 |
-| drift of the period means in the last microsecond of each code window (mV) | 5 | 5.17 | 4.81 | 4.59 |
-| drift over the core's 10 us ripple span (mV) | 5 | 1.75 | 1.92 | 0.89 |
-| overshoot of VCLK and VOUT after a reference step, codes 0 and 15 (%) | 20 | 3.3, 1.5 | 1.0, 1.4 | 1.0, 1.7 |
-| smallest non-overlap gap, VCLK 1.35 to 2.35 V (ns) | at least 1 | 4.2 | 6.0 | 3.5 |
-| current with EN low from VREF, VDD and VDDL (nA) | 10, 1000, 1000 | 0.001, 0.25, 64 | 0.001, 0.15, 47 | 0.17, 38, 885 |
-| preamplifier gain (V/V) | at least 10 | 35.5 | 56.0 | 23.3 |
-| comparator offset without mismatch (mV) | +-0.1 | -0.0005 | -0.0024 | -0.0016 |
-| largest voltage across a MIM at VDD 3.6 V, code 15, trim 31 (V) | 5.0 | | 4.74 | 4.73 |
-| largest g5v0d10v5 gate and drain-source voltage, same case (V) | 5.5, 10.5 | | 4.94, 4.27 | 4.62, 4.04 |
-| largest voltage on a 1.8 V device, same case (V) | 1.98 | | 2.29 | 3.26 |
+| VOUT's drift before the first decision (mV) | +-5 | -0.04 | -0.96 to -0.76 | -0.05 to -0.04 |
+| drift of the period means in the last microsecond of each code window (mV) | 5 | 2.14 | 2.87 | 1.71 |
+| drift over the core's 10 us ripple span (mV) | 5 | 1.44 | 1.57 | 1.23 |
+| overshoot of VCLK and VOUT after a reference step, codes 0 and 15 (%) | 20 | 2.1, 1.4 | 1.1, 1.7 | 0.9, 1.1 |
+| smallest non-overlap gap, VCLK 1.35 to 2.35 V (ns) | at least 1 | 13.1 | 20.3 | 10.1 |
+| current with EN low from VREF, VDD and VDDL (nA) | 10, 1000, 1000 | 0.001, 0.27, 67 | 0.001, 0.20, 52 | 0.17, 43, 914 |
+| preamplifier gain (V/V) | at least 10 | 35.5 | 56.0 | 23.2 |
+| comparator offset without mismatch (mV) | +-0.1 | -0.0003 | -0.0023 | -0.0014 |
+| largest voltage across a MIM at VDD 3.6 V, code 15, trim 31 (V) | 5.0 | | 4.72 | 4.71 |
+| largest g5v0d10v5 gate and drain-source voltage, same case (V) | 5.5, 10.5 | | 4.67, 4.34 | 4.35, 4.10 |
+| largest voltage on a 1.8 V device, same case (V) | 1.98 | | 1.94 | 2.28 |
 
-Two rows are missed and stand in `signoff/pending` with their reasons. The code-0 window after the step from 15 is 7 us long and ends with 5.17 mV of drift at tt and 2 uA. In the stress testbench the comparator's latch kicks its preamplifier outputs to about -1.3 V at each reset edge, and at ff_hot, where VDDL is itself 1.98 V, switching kicks of 20 to 270 mV past a rail read over 1.98 V on several 1.8 V devices. Load regulation and ripple are binding on the extracted core, and stay judged on schematics until the pump and drivers are drawn.
+The drawn blocks alone (`signoff/core.toml`, extracted, SIGNOFF PASS): DRC clean and LVS matched for both; the pump's voltage gain at VCLK 1.9 V and 20 uA is 0.961 (tt), 0.965 (ss_cold) and 0.955 (ff_hot), at least 0.94; the flying capacitors' difference under a 1% per 100 um gradient is 0 (common centroid); the smallest gap is as above. The pump is 249 x 357 um and clkgen 204 x 174 um.
+
+One row is missed and stands in `signoff/pending` with its reason. At ff_hot, where VDDL is itself 1.98 V, every switching edge's overshoot past a rail reads over 1.98 V on some 1.8 V device, the kit's own inverter included. The CPU time of CI is also over its budget: this run printed 16,453 s (274 min) on 8 cores (pending list).
 
 The rows of the model, the logic's bench and its flow are not built yet.
 
 ![VOUT and READY at tt](doc/rail_tt.png)
+
+| Pump | clkgen |
+|---|---|
+| ![pump layout](doc/pump_layout.png) | ![clkgen layout](doc/clkgen_layout.png) |
 
 ## Layout of the repository
 

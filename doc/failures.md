@@ -76,5 +76,6 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The core testbench at reltol 3e-3 with trtol 10, abstol 1e-10 and chgtol 1e-13 read the ripple at tt as 16.3 mV where a reltol 1e-4 run of the same deck read 9.1 mV, and its period means wandered by 7.4 mV against 1.4 mV. At ff_hot the same settings read 29.2 mV of ripple, past the 25 mV limit. reltol 1e-3 alone with those loose settings still read 14.7 mV. Fix: the core deck runs at reltol 1e-3 with the default tolerances, 9.4 mV of ripple and 1.7 mV of wander at tt.
 - KLU (`.option klu`) gave the same rail figures as the default sparse solver to 0.02 mV at tt and 20 uA and took 733 s of CPU instead of 1,944 s, so the rail and core decks use it. On top of KLU, `set xtrtol=3` (435 s) moved code 15 by 3.5 mV at ff_hot and 2 uA, and reltol 6e-3 (502 s) moved code 15 by 2.4 mV and drift8 from 0.05 to -4.4 mV at ss_cold and 2 uA, against the same deck at reltol 3e-3. Both fail the 2 mV bound and are not used.
 - With the extracted pump and drivers, the core testbench at reltol 1e-3 read 14.8 mV of ripple and 7.9 mV of drift over its 10 us span at tt, where reltol 1e-4 read 9.37 and 1.38 mV, so the core_settle row failed on solver error. Fix: reltol 5e-4 (9.44 and 1.44 mV, 451 s of CPU against 293 s).
-- The code-15 and code-0 windows of the rail testbench were 7 us long, and with the extracted pump the code-15 window at ss_cold and 2 uA ended with 5.6 mV of drift in its last microsecond. Fix: both windows are 8 us long.
+- The code-15 and code-0 windows of the rail testbench were 7 us long, and with the extracted pump the code-15 window at ss_cold and 2 uA ended with 5.6 mV of drift in its last microsecond. Both windows are now 8 us long, which took that case to 0.7 mV, but the drift at ff_hot and 20 uA rose to 6.6 mV, which was solver error (see the reltol 2e-3 entry below).
 - `make extracted` first took Magic's netlist from `signoff extract signoff/core.toml`, but once core.toml named the merged netlists as its extraction, that command checked the old merged file instead of extracting, and a changed layout failed to build. Fix: the extraction has its own configuration, layout/extract.toml, which names no extracted netlist.
+- With the extracted pump and drivers, the rail testbench at reltol 3e-3 read code 15 at ff_hot and 20 uA as -32.5 mV, where reltol 1e-3 read -37.3 mV, and its code-15 window drifted 6.6 mV in its last microsecond against 0.9 mV. Fix: the rail deck runs at reltol 2e-3, within 0.3 mV of 1e-3 there and within 0.2 mV of 1e-4 at tt, at about 1.3 times the CPU time of 3e-3.

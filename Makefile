@@ -40,8 +40,8 @@ crossings: all
 # the loose solver tolerances of the rail and core decks against reltol 1e-4, at typical
 accuracy: all
 	@mkdir -p build/sweeps
-	sed 's/^\.option reltol=.*/.option reltol=1e-4/' benches/rail.sp > build/sweeps/rail_ref.sp
-	sed 's/^\.option reltol=.*/.option reltol=1e-4/' benches/core.sp > build/sweeps/core_ref.sp
+	sed 's/^\(\.option.*\)reltol=[0-9.e-]*/\1reltol=1e-4/' benches/rail.sp > build/sweeps/rail_ref.sp
+	sed 's/^\(\.option.*\)reltol=[0-9.e-]*/\1reltol=1e-4/' benches/core.sp > build/sweeps/core_ref.sp
 	signoff sim sweeps/accuracy.toml rail rail_ref --corner tt --at iload=20e-6 --out build/accuracy/rail
 	signoff sim sweeps/accuracy.toml core core_ref --corner tt --out build/accuracy/core
 

@@ -73,6 +73,15 @@ PYTHON_EXE ?= python3
 doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
+# sar_ctrl through the OpenROAD flow, and its routed layout
+SAR_RESULTS := build/sar_flow/orfs/results/sky130hd/sar_ctrl/base
+
+$(SAR_RESULTS)/6_final.gds: rtl/sar_ctrl.sv flow/config.mk flow/sar_ctrl.sdc flow/post_cts.tcl titrate/sar_flow.py
+	$(PYTHON) -m titrate.sar_flow build/sar_flow
+
+doc/sar_ctrl_layout.png: $(SAR_RESULTS)/6_final.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ --width 600
+
 # xschem needs its own folder under HOME, and undo in memory for parallel runs
 build/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem; rm -f $@

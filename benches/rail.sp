@@ -3,7 +3,12 @@ titrate-rail whole circuit: start-up, calibration and code steps
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
 
-.param tstep15=40u tstep0=48u tstep8=56u tend=64u
+.param tstep15=40u tstep0=48u tstep8=56u
+* the supply row's run at 10 uA needs calibration and code 8 only, so it holds
+* code 8 from the start and stops where the code steps would begin
+.param supply_run={abs(iload - 10u) < 1n ? 1 : 0}
+.param code8_first={supply_run * vddl}
+.param tend={supply_run ? tstep15 : 64u}
 .csparam tend={tend}
 
 * looser than the defaults to halve the run time; figures are means over whole
@@ -24,11 +29,11 @@ rclk clk_src clk 50
 ven en_src 0 pwl(0 0 1u 0 1.001u {vddl})
 ren en_src en 50
 
-* code 0 before enable, then 15, 0 and 8
+* code 0 before enable, then 15, 0 and 8; code 8 throughout in the supply run
 vcode0 c0_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0)
 vcode1 c1_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0)
 vcode2 c2_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0)
-vcode3 c3_src 0 pwl(0 0 {tstep15} 0 {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0 {tstep8} 0 {tstep8+1n} {vddl})
+vcode3 c3_src 0 pwl(0 {code8_first} {tstep15} {code8_first} {tstep15+1n} {vddl} {tstep0} {vddl} {tstep0+1n} 0 {tstep8} 0 {tstep8+1n} {vddl})
 rcode0 c0_src c0 50
 rcode1 c1_src c1 50
 rcode2 c2_src c2 50

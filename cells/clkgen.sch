@@ -274,7 +274,7 @@ N 1120 -900 1150 -900 {}
 N 1120 -840 1150 -840 {}
 N 1120 -810 1120 -700 {}
 N 1120 -700 1120 -590 {}
-N 1120 -700 1190 -700 {}
+N 1120 -700 1300 -700 {}
 N 1120 -560 1150 -560 {}
 N 1120 -530 1120 -500 {}
 N 1120 -500 1150 -500 {}
@@ -283,90 +283,14 @@ N 1120 -400 1150 -400 {}
 N 1120 -340 1150 -340 {}
 N 1120 -310 1120 -200 {}
 N 1120 -200 1120 -90 {}
-N 1120 -200 1190 -200 {}
+N 1120 -200 1300 -200 {}
 N 1120 -60 1150 -60 {}
 N 1120 -30 1120 0 {}
 N 1120 0 1150 0 {}
 N 1150 -900 1150 -840 {}
-N 1150 -900 1320 -900 {}
 N 1150 -560 1150 -500 {}
-N 1150 -500 1320 -500 {}
 N 1150 -400 1150 -340 {}
-N 1150 -400 1320 -400 {}
 N 1150 -60 1150 0 {}
-N 1150 0 1320 0 {}
-N 1190 -700 1260 -700 {}
-N 1190 -200 1260 -200 {}
-N 1260 -840 1260 -700 {}
-N 1260 -840 1280 -840 {}
-N 1260 -700 1260 -560 {}
-N 1260 -560 1280 -560 {}
-N 1260 -340 1260 -200 {}
-N 1260 -340 1280 -340 {}
-N 1260 -200 1260 -60 {}
-N 1260 -60 1280 -60 {}
-N 1320 -900 1320 -870 {}
-N 1320 -900 1350 -900 {}
-N 1320 -840 1350 -840 {}
-N 1320 -810 1320 -700 {}
-N 1320 -700 1320 -590 {}
-N 1320 -700 1390 -700 {}
-N 1320 -560 1350 -560 {}
-N 1320 -530 1320 -500 {}
-N 1320 -500 1350 -500 {}
-N 1320 -400 1320 -370 {}
-N 1320 -400 1350 -400 {}
-N 1320 -340 1350 -340 {}
-N 1320 -310 1320 -200 {}
-N 1320 -200 1320 -90 {}
-N 1320 -200 1390 -200 {}
-N 1320 -60 1350 -60 {}
-N 1320 -30 1320 0 {}
-N 1320 0 1350 0 {}
-N 1350 -900 1350 -840 {}
-N 1350 -900 1520 -900 {}
-N 1350 -560 1350 -500 {}
-N 1350 -500 1520 -500 {}
-N 1350 -400 1350 -340 {}
-N 1350 -400 1520 -400 {}
-N 1350 -60 1350 0 {}
-N 1350 0 1520 0 {}
-N 1390 -700 1460 -700 {}
-N 1390 -200 1460 -200 {}
-N 1460 -840 1460 -700 {}
-N 1460 -840 1480 -840 {}
-N 1460 -700 1460 -560 {}
-N 1460 -560 1480 -560 {}
-N 1460 -340 1460 -200 {}
-N 1460 -340 1480 -340 {}
-N 1460 -200 1460 -60 {}
-N 1460 -60 1480 -60 {}
-N 1520 -900 1520 -870 {}
-N 1520 -900 1550 -900 {}
-N 1520 -840 1550 -840 {}
-N 1520 -810 1520 -700 {}
-N 1520 -700 1520 -590 {}
-N 1520 -700 1780 -700 {}
-N 1520 -560 1550 -560 {}
-N 1520 -530 1520 -500 {}
-N 1520 -500 1550 -500 {}
-N 1520 -400 1520 -370 {}
-N 1520 -400 1550 -400 {}
-N 1520 -340 1550 -340 {}
-N 1520 -310 1520 -200 {}
-N 1520 -200 1520 -90 {}
-N 1520 -200 1780 -200 {}
-N 1520 -60 1550 -60 {}
-N 1520 -30 1520 0 {}
-N 1520 0 1550 0 {}
-N 1550 -900 1550 -840 {}
-N 1550 -900 1780 -900 {}
-N 1550 -560 1550 -500 {}
-N 1550 -500 1780 -500 {}
-N 1550 -400 1550 -340 {}
-N 1550 -400 1780 -400 {}
-N 1550 -60 1550 0 {}
-N 1550 0 1780 0 {}
 N 1840 -1400 2020 -1400 {}
 N 1840 -1150 2160 -1150 {}
 N 1840 -1060 1980 -1060 {}
@@ -1100,36 +1024,28 @@ T {non-overlap latch, a while clk high} -150 -1500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 760 -900 0 0 {name=l24 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 760 -500 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 -700 0 0 {name=l26 sig_type=std_logic lab=phia}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -840 0 0 {name=Mdly1pa L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -560 0 0 {name=Mdly1na L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -840 0 0 {name=Mdly2pa L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -560 0 0 {name=Mdly2na L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -840 0 0 {name=Mdly1pa L=0.2 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -560 0 0 {name=Mdly1na L=0.15 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -840 0 0 {name=Mdly2pa L=0.65 W=3 nf=2 mult=1 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -560 0 0 {name=Mdly2na L=0.65 W=3 nf=2 mult=1 spiceprefix=X model=nfet_01v8}
 C {devices/lab_wire.sym} 990 -700 0 0 {name=l27 sig_type=std_logic lab=phian}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -840 0 0 {name=Mdly3pa L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -560 0 0 {name=Mdly3na L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {devices/lab_wire.sym} 1190 -700 0 0 {name=l28 sig_type=std_logic lab=q2a}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -840 0 0 {name=Mdly4pa L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -560 0 0 {name=Mdly4na L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {devices/lab_wire.sym} 1390 -700 0 0 {name=l29 sig_type=std_logic lab=q3a}
-C {devices/lab_pin.sym} 1780 -700 0 1 {name=l30 sig_type=std_logic lab=dela}
-T {0.42/1.3: slow inverters set the gap} 800 -480 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1300 -700 0 1 {name=l30 sig_type=std_logic lab=dela}
+T {0.42/0.2 pull-up into the 3/0.65 gates sets the gap} 800 -480 0 0 0.15 0.15 {}
+T {0.42/0.15 pull-down: light load on phia} 800 -460 0 0 0.15 0.15 {}
+T {3/0.65 in 2: strong on the long dela wire, so its edges overshoot less} 800 -440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 760 -400 0 0 {name=l31 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 -200 0 0 {name=l33 sig_type=std_logic lab=phib}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -340 0 0 {name=Mdly1pb L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=Mdly1nb L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -340 0 0 {name=Mdly2pb L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 0 {name=Mdly2nb L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -340 0 0 {name=Mdly1pb L=0.2 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=Mdly1nb L=0.15 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -340 0 0 {name=Mdly2pb L=0.65 W=3 nf=2 mult=1 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 0 {name=Mdly2nb L=0.65 W=3 nf=2 mult=1 spiceprefix=X model=nfet_01v8}
 C {devices/lab_wire.sym} 990 -200 0 0 {name=l34 sig_type=std_logic lab=phibn}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -340 0 0 {name=Mdly3pb L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=Mdly3nb L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {devices/lab_wire.sym} 1190 -200 0 0 {name=l35 sig_type=std_logic lab=q2b}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -340 0 0 {name=Mdly4pb L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -60 0 0 {name=Mdly4nb L=1.3 W=0.42 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {devices/lab_wire.sym} 1390 -200 0 0 {name=l36 sig_type=std_logic lab=q3b}
-C {devices/lab_pin.sym} 1780 -200 0 1 {name=l37 sig_type=std_logic lab=delb}
-T {0.42/1.3: slow inverters set the gap} 800 20 0 0 0.15 0.15 {}
-T {gap delay, four slow inverters} 760 -1000 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1300 -200 0 1 {name=l37 sig_type=std_logic lab=delb}
+T {0.42/0.2 pull-up into the 3/0.65 gates sets the gap} 800 20 0 0 0.15 0.15 {}
+T {0.42/0.15 pull-down: light load on phib} 800 40 0 0 0.15 0.15 {}
+T {3/0.65 in 2: strong on the long delb wire, so its edges overshoot less} 800 60 0 0 0.15 0.15 {}
+T {gap delay, two inverters} 760 -1000 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 760 -1400 0 0 {name=l38 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 760 -1000 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -1340 0 0 {name=Moffpa L=0.15 W=2 nf=1 mult=1 spiceprefix=X model=pfet_01v8}

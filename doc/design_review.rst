@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R18
      - The drawn clkgen's non-overlap gaps are 10.1 to 29.0 ns (extracted, ``signoff run signoff/core.toml``), three times the schematic's 3.5 to 6.0 ns, because the long wires of the logic row load the 0.42/1.3 delay inverters. At ss_cold and VCLK 1.35 V the phases are high for about 17 ns of each 50 ns half period.
      - minor
-     - None yet. Every row holds with these gaps (load regulation 76.6 to 93.3 mV, pump gain 0.955 or more). The delay chain should be resized for its drawn load, or the logic row compacted.
+     - The chain is two inverters per phase instead of four: a 0.42/0.2 and 0.42/0.15 first stage that charges the gates of a 3/0.65 second stage in two fingers, which also drives the long dela and delb wires. The delay is then set by the devices more than by the wires. Extracted gaps are now 2.3 to 5.7 ns at VCLK 1.9 and 2.35 V and 4.3 to 13.9 ns at 1.35 V, and the schematic reads 1.15 to 5.6 ns (``signoff run signoff/core.toml`` and ``signoff sim --schematic``). At 1.35 V the level shifter's slow rise of ya and the drivers' rise-fall asymmetry, not the chain, keep the gap above 5 ns. The cell shrank to 179 x 171 um.
      - Row ``clkgen_gap`` (at least 1 ns), rows ``loadreg`` and ``ripple``.
 
 Solver accuracy

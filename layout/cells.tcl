@@ -529,14 +529,10 @@ proc draw_clkgen {} {
         {Mnor5a n 0.5 0.15 1 phia delb VSS}
         {Mnor3a p 2 0.15 1 phia enb m2a}
         {Mnor6a n 0.5 0.15 1 phia enb VSS}
-        {Mdly1pa p 0.42 1.3 1 phian phia VDDL}
-        {Mdly1na n 0.42 1.3 1 phian phia VSS}
-        {Mdly2pa p 0.42 1.3 1 q2a phian VDDL}
-        {Mdly2na n 0.42 1.3 1 q2a phian VSS}
-        {Mdly3pa p 0.42 1.3 1 q3a q2a VDDL}
-        {Mdly3na n 0.42 1.3 1 q3a q2a VSS}
-        {Mdly4pa p 0.42 1.3 1 dela q3a VDDL}
-        {Mdly4na n 0.42 1.3 1 dela q3a VSS}
+        {Mdly1pa p 0.42 0.2 1 phian phia VDDL}
+        {Mdly1na n 0.42 0.15 1 phian phia VSS}
+        {Mdly2pa p 1.5 0.65 2 dela phian VDDL}
+        {Mdly2na n 1.5 0.65 2 dela phian VSS}
         {Moffpa p 2 0.15 1 offa phia VDDL}
         {Moffna n 1 0.15 1 offa phia VSS}
         {Mnor1b p 2 0.15 1 m1b clk VDDL}
@@ -545,14 +541,10 @@ proc draw_clkgen {} {
         {Mnor5b n 0.5 0.15 1 phib dela VSS}
         {Mnor3b p 2 0.15 1 phib enb m2b}
         {Mnor6b n 0.5 0.15 1 phib enb VSS}
-        {Mdly1pb p 0.42 1.3 1 phibn phib VDDL}
-        {Mdly1nb n 0.42 1.3 1 phibn phib VSS}
-        {Mdly2pb p 0.42 1.3 1 q2b phibn VDDL}
-        {Mdly2nb n 0.42 1.3 1 q2b phibn VSS}
-        {Mdly3pb p 0.42 1.3 1 q3b q2b VDDL}
-        {Mdly3nb n 0.42 1.3 1 q3b q2b VSS}
-        {Mdly4pb p 0.42 1.3 1 delb q3b VDDL}
-        {Mdly4nb n 0.42 1.3 1 delb q3b VSS}
+        {Mdly1pb p 0.42 0.2 1 phibn phib VDDL}
+        {Mdly1nb n 0.42 0.15 1 phibn phib VSS}
+        {Mdly2pb p 1.5 0.65 2 delb phibn VDDL}
+        {Mdly2nb n 1.5 0.65 2 delb phibn VSS}
         {Moffpb p 2 0.15 1 offb phib VDDL}
         {Moffnb n 1 0.15 1 offb phib VSS}
         gap
@@ -599,8 +591,8 @@ proc draw_clkgen {} {
         {Mbst2nb nh 4 0.5 2 bb e1b VSS}
     }
     set tracks {
-        clk en clkb enb clk_s m1a m2a m1b m2b phia phib phian q2a q3a dela
-        phibn q2b q3b delb offa offb xa xb ya yb ua ub za zb
+        clk en clkb enb clk_s m1a m2a m1b m2b phia phib phian dela
+        phibn delb offa offb xa xb ya yb ua ub za zb
         sxa sa sxb sb na ga e1a nb gb e1b ba bb fa1 fb1 d3a1 d3b1
     }
     set feeds {ya yb d3a1 d3b1 fa1 fb1}
@@ -655,7 +647,7 @@ proc draw_clkgen {} {
     set wmax(p,1) 3
     set wmax(p,2) 4
     set wmax(n) 5
-    set wmax(n0) 1
+    set wmax(n0) 1.5
 
     foreach item $placed {
         lassign $item entry top rail xc cols

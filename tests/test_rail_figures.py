@@ -39,6 +39,22 @@ def test_figures_of_known_run():
     assert figures["supply_ua"] == pytest.approx(250.0, rel=1e-6)
 
 
+def test_supply_run_of_one_code_8_window():
+    # the supply run holds code 8 from the start and ends before any code step
+    end = 16e-6
+    waves = synthetic_run(end=end)
+    time = waves["time"]
+    for bit in range(4):
+        waves[f"code{bit}"] = np.full_like(time, VDDL if bit == 3 else 0.0)
+    waves["vout"] = np.where(time < 1e-6, 0.0, np.where(time > 12e-6, -3.55 - 0.004, waves["vout"]))
+    waves["i_vddl"] = np.where(time > 14e-6, -80e-6, -50e-6)
+    figures, problems = rail_figures(waves, end)
+    assert problems == []
+    assert [code for code, _ in figures["errors"]] == [8]
+    assert figures["error8_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["supply_ua"] == pytest.approx(280.0, rel=1e-6)
+
+
 def test_settled_windows_read_still():
     figures, _ = rail_figures(synthetic_run(), END)
     assert [code for code, _ in figures["settles"]] == [0, 15, 8]

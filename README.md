@@ -85,6 +85,7 @@ The rows of the model, the logic's bench and its flow are not built yet.
 | layout/ | `cells.tcl`, which draws pump and clkgen with Magic's device generators for the kit, the configuration of their extraction, and `png.py`, which renders the layout pictures in doc/ |
 | spice/ | the level above (`titrate_rail.spice`: the core of ladder, LDO, drivers, pump and divider with the pump's well junctions, and the whole rail) and the d_cosim wrapper of the logic |
 | rtl/ | `sar_ctrl.sv` and its Yosys script |
+| tb/ | Icarus testbenches of sar_ctrl, the self-checking search bench and the reset test, each run on the RTL and on the synthesised netlist by `titrate/sar_bench.py` |
 | benches/ | ngspice testbenches, one a bench of signoff/rail.toml |
 | titrate/ | waveform measurements and plots used by the benches |
 | tools/ | netlist writer for the synthesised logic, and the merge of each extracted transistor's fingers into one device |

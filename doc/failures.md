@@ -79,3 +79,11 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The code-15 and code-0 windows of the rail testbench were 7 us long, and with the extracted pump the code-15 window at ss_cold and 2 uA ended with 5.6 mV of drift in its last microsecond. Both windows are now 8 us long, which took that case to 0.7 mV, but the drift at ff_hot and 20 uA rose to 6.6 mV, which was solver error (see the reltol 2e-3 entry below).
 - `make extracted` first took Magic's netlist from `signoff extract signoff/core.toml`, but once core.toml named the merged netlists as its extraction, that command checked the old merged file instead of extracting, and a changed layout failed to build. Fix: the extraction has its own configuration, layout/extract.toml, which names no extracted netlist.
 - With the extracted pump and drivers, the rail testbench at reltol 3e-3 read code 15 at ff_hot and 20 uA as -32.5 mV, where reltol 1e-3 read -37.3 mV, and its code-15 window drifted 6.6 mV in its last microsecond against 0.9 mV. Fix: the rail deck runs at reltol 2e-3, within 0.3 mV of 1e-3 there and within 0.2 mV of 1e-4 at tt, at about 1.3 times the CPU time of 3e-3.
+- Three more solver settings were tried on the extracted rail at tt and 20 uA against the deck at reltol 2e-3 (2,494 s of CPU when run alone, 166,198 time points, 739,118 iterations). `set xtrtol=2` cut the time points to 103,577 but moved code 15 from -24.5 to -27.4 mV, past the 2 mV bound. vntol = 1e-5 (714,458 iterations) and abstol = 1e-9 (735,128) kept the time points and saved nothing measurable. None is used.
+- The drawn clkgen's non-overlap gaps were 10.1 to 29.0 ns, three times the schematic's, because the wires of the logic row loaded the four 0.42/1.3 delay inverters of each phase. A chain with its delay in long-L devices stayed 2 ns above the schematic and reached 7.9 ns at ss_cold and VCLK 1.9 V, and a 1.5/1.3 second stage coupled phian's fall onto dela and pulled it to -0.22 V. Fix: two inverters per phase, a weak 0.42/0.2 and 0.42/0.15 stage into a 3/0.65 stage in two fingers, so the extracted gap sits about 1.2 ns above the schematic (2.3 to 5.7 ns at VCLK 1.9 and 2.35 V). The fastest chain left the schematic at 0.69 ns at ff_hot and 2.35 V, so the chain keeps enough delay for the schematic to read 1.15 ns there.
+
+## sar_ctrl flow
+
+- The stock flow takes ABC's clock period from the SDC's -period in picoseconds, so the kit's 100 ns would reach ABC as 100 ps. Fix: ABC_CLOCK_PERIOD_IN_PS = 100000 in flow/config.mk.
+- The platform's half-adder map gave 145 cells for the search logic. Fix: an empty ADDER_MAP_FILE, 138 cells.
+- The detailed router skips the LEF58_ENCLOSURE rules on mcon and via (DRT-0349), so its count of zero violations does not cover them. Fix: the flow's own KLayout DRC runs too, and its count is added to the violations figure.

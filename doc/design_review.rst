@@ -135,7 +135,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R15
      - CI took 232 minutes of CPU.
      - serious
-     - Series resistor units were merged (the LDO went from 583 to 224 instances). KLU gives the same rail figures in 38% of the time. The extracted drivers are simulated with their fingers merged, which keeps clkgen at 110 devices instead of 370. bypass, reltol 6e-3 and 1e-2, and a forced XSPICE trtol of 3 were each tried on a whole rail run and rejected, because they moved the code errors by 2.4 to 25 mV. With the extracted cells the rail deck needs reltol 2e-3 and the core deck 5e-4 (accuracy study below), and CI printed 16,453 s (274 min) of CPU on 8 cores, over its 90-minute budget. Listed in the pending list.
+     - Series resistor units were merged (the LDO went from 583 to 224 instances). KLU gives the same rail figures in 38% of the time. The extracted drivers are simulated with their fingers merged, which keeps clkgen at 110 devices instead of 370. bypass, reltol 6e-3 and 1e-2, and a forced XSPICE trtol of 3 were each tried on a whole rail run and rejected, because they moved the code errors by 2.4 to 25 mV. With the extracted cells the rail deck needs reltol 2e-3 and the core deck 5e-4 (accuracy study below), and CI printed 30,505 s (508 min) of CPU on this machine, over its 90-minute budget, with the supply run cut to 40 us and clkgen eight devices smaller. xtrtol 2, vntol 1e-5 and abstol 1e-9 either moved code 15 by 2.9 mV or saved nothing. A rail run needs about 166,000 time points at 2e-3 whatever is tried, so the budget is out of reach while six whole-rail runs stay in transistors (Run time below). Listed in the pending list with its three attempts.
      - ``.ci/run`` prints its CPU time.
    * - R16
      - The ideal current sink pulled the unpowered output to +0.9 to +1.8 V.
@@ -387,6 +387,6 @@ Each block's shortest testbench was run once by ``make crossings`` (schematic) a
 Run time
 --------
 
-The rail bench runs 62 us. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs. Because of the XSPICE devices ngspice forces trtol to 1, so the deck's reltol of 3e-3 sets its cost. Merging the series resistor units took 359 res_high_po devices out of the LDO and 117 out of the divider. Its effect on the rail's run time was not measured apart from the other changes. Device evaluation takes about 70% of a run (911 s of 1,284 s in one rail run at tt), and most of it is the 560 transistors.
+The rail bench runs 64 us, and its supply run at 10 uA stops at 40 us with code 8 held throughout. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs. Because of the XSPICE devices ngspice forces trtol to 1. One rail run alone at tt and 20 uA (extracted pump and clkgen, reltol 2e-3, ``signoff sim``) took 2,494 s of CPU on this machine: 166,198 time points, of which 50,130 were rejected on truncation error, 739,118 Newton iterations and 1,882 s of device evaluation for about 580 transistors. The time points fall evenly over the run at about 185 a clock cycle, in bursts of about 45 after each clock edge and each non-overlap edge, where the drivers and the pump switch. The locked rows need six such runs (two loads at three corners), about 15,000 s before any other bench, so the 90-minute budget is out of reach while the whole rail runs as transistors. The solver settings tried against it are in doc/failures.md.
 
-In ``.ci/run`` on a clean clone on an 8-core machine, with a long reference run beside it, the sign-off took 2,815 s. Its ngspice runs took 17,100 s (285 minutes) of CPU, of which the seven rail runs took 1,730 to 2,060 s each, the three core runs 440 s each and the stress runs 400 s each. That is over the 90-minute budget, and on a 2-core machine the same sign-off would take close to the 120-minute limit. ``.ci/run`` prints its own CPU time from now on. The budget stays in the pending list.
+In ``.ci/run`` on a clean clone on an 8-core machine the two sign-off runs took 4,990 s, and ``.ci/run`` printed 30,505 s (508 min) of CPU. The seven rail runs took 1,818 s (the supply run) and 2,734 to 3,328 s each by ngspice's own clock, with the core runs near 1,450 s. On a 2-core machine the same CI would take about half its CPU time in wall time, past the 120-minute limit. The budget stays in the pending list with its three attempts.

@@ -38,13 +38,13 @@ Every figure below comes from one clean-clone run of `.ci/run` (`signoff run sig
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | 40 | 33.0 to 34.9 | 33.2 to 36.8 | 32.8 to 32.9 |
-| error at code 8 after trim (mV) | +-50 | -1.8 to 2.4 | 1.2 to 3.1 | -5.8 to 0.4 |
-| error at codes 0, 15, 0 and 8 (mV) | +-50 | -24.5 to 37.3 | -28.9 to 44.2 | -37.3 to 30.1 |
-| error at code 8 before trim, reported (mV) | | -40.4 to 43.4 | -39.4 to 39.5 | -38.4 to 54.3 |
-| supply current, both supplies, code 8, 10 uA (uA) | 600 | 376 | | |
-| load regulation at code 15, 2 to 20 uA (mV) | 250 (stretch 120) | 83.3 | 78.0 | 92.4 |
-| ripple at 20 uA, code 15, over 10 us (mV peak to peak) | 25 | 9.4 | 9.8 | 9.1 |
+| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | 40 | 32.8 to 36.2 | 32.8 to 32.9 | 33.0 to 35.1 |
+| error at code 8 after trim (mV) | +-50 | 10.1 to 12.1 | 5.5 to 11.8 | -6.4 to 4.6 |
+| error at codes 0, 15, 0 and 8 (mV) | +-50 | -12.4 to 43.2 | -21.0 to 38.7 | -24.1 to 37.4 |
+| error at code 8 before trim, reported (mV) | | -47.9 to 32.5 | -50.1 to 22.9 | -45.1 to 45.0 |
+| supply current, both supplies, code 8, 10 uA (uA) | 600 | 371 | | |
+| load regulation at code 15, 2 to 20 uA (mV) | 250 (stretch 120) | 79.9 | 72.5 | 89.7 |
+| ripple at 20 uA, code 15, over 10 us (mV peak to peak) | 25 | 9.0 | 9.1 | 8.9 |
 | LDO phase margin at codes 0 and 15 (deg) | 45 | 83.8, 90.5 | 88.4, 92.7 | 78.6, 86.9 |
 | bias start-up to pgood (us) | 5 | 0.41 | 0.91 | 0.17 |
 | comparator offset sigma, 30 samples (mV) | 2 | 0.91 | 0.87 | 1.01 |
@@ -53,29 +53,39 @@ Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VOUT's drift before the first decision (mV) | +-5 | -0.04 | -0.96 to -0.76 | -0.05 to -0.04 |
-| drift of the period means in the last microsecond of each code window (mV) | 5 | 2.14 | 2.87 | 1.71 |
-| drift over the core's 10 us ripple span (mV) | 5 | 1.44 | 1.57 | 1.23 |
-| overshoot of VCLK and VOUT after a reference step, codes 0 and 15 (%) | 20 | 2.1, 1.4 | 1.1, 1.7 | 0.9, 1.1 |
-| smallest non-overlap gap, VCLK 1.35 to 2.35 V (ns) | at least 1 | 13.1 | 20.3 | 10.1 |
-| current with EN low from VREF, VDD and VDDL (nA) | 10, 1000, 1000 | 0.001, 0.27, 67 | 0.001, 0.20, 52 | 0.17, 43, 914 |
+| VOUT's drift before the first decision (mV) | +-5 | -0.05 to -0.04 | 0.28 to 0.36 | -0.05 to -0.04 |
+| drift of the period means in the last microsecond of each code window (mV) | 5 | 1.94 | 2.18 | 1.60 |
+| drift over the core's 10 us ripple span (mV) | 5 | 1.34 | 1.45 | 1.16 |
+| overshoot of VCLK and VOUT after a reference step, codes 0 and 15 (%) | 20 | 0.3, 1.2 | 1.0, 1.5 | 0.5, 1.2 |
+| smallest non-overlap gap, VCLK 1.35 to 2.35 V (ns) | at least 1 | 3.07 | 5.00 | 2.34 |
+| current with EN low from VREF, VDD and VDDL (nA) | 10, 1000, 1000 | 0.001, 0.22, 65 | 0.001, 0.21, 52 | 0.17, 44, 914 |
 | preamplifier gain (V/V) | at least 10 | 35.5 | 56.0 | 23.2 |
 | comparator offset without mismatch (mV) | +-0.1 | -0.0003 | -0.0023 | -0.0014 |
-| largest voltage across a MIM at VDD 3.6 V, code 15, trim 31 (V) | 5.0 | | 4.72 | 4.71 |
-| largest g5v0d10v5 gate and drain-source voltage, same case (V) | 5.5, 10.5 | | 4.67, 4.34 | 4.35, 4.10 |
-| largest voltage on a 1.8 V device, same case (V) | 1.98 | | 1.94 | 2.28 |
+| largest voltage across a MIM at VDD 3.6 V, code 15, trim 31 (V) | 5.0 | | 4.74 | 4.72 |
+| largest g5v0d10v5 gate and drain-source voltage, same case (V) | 5.5, 10.5 | | 4.68, 4.32 | 4.36, 4.09 |
+| largest voltage on a 1.8 V device, same case (V) | 1.98 | | 1.94 | 2.24 |
 
-The drawn blocks alone (`signoff/core.toml`, extracted, SIGNOFF PASS): DRC clean and LVS matched for both; the pump's voltage gain at VCLK 1.9 V and 20 uA is 0.961 (tt), 0.965 (ss_cold) and 0.955 (ff_hot), at least 0.94; the flying capacitors' difference under a 1% per 100 um gradient is 0 (common centroid); the smallest gap is as above. The pump is 249 x 357 um and clkgen 204 x 174 um.
+The drawn blocks alone (`signoff/core.toml`, extracted, SIGNOFF PASS): DRC clean and LVS matched for both; the pump's voltage gain at VCLK 1.9 V and 20 uA is 0.961 (tt), 0.965 (ss_cold) and 0.955 (ff_hot), at least 0.94; the flying capacitors' difference under a 1% per 100 um gradient is 0 (common centroid); the smallest gap is as above. The pump is 249 x 357 um and clkgen 179 x 171 um.
 
-One row is missed and stands in `signoff/pending` with its reason. At ff_hot, where VDDL is itself 1.98 V, every switching edge's overshoot past a rail reads over 1.98 V on some 1.8 V device, the kit's own inverter included. The CPU time of CI is also over its budget: this run printed 16,453 s (274 min) on 8 cores (pending list).
+One row is missed and stands in `signoff/pending` as out of reach after three recorded attempts (doc/attempts/), with its best figure of 2.24 V. At ff_hot, where VDDL is itself 1.98 V, every switching edge's overshoot past a rail reads over 1.98 V on some 1.8 V device, the kit's own inverter included. The CPU time of CI is also over its 90-minute budget: this run printed 30,505 s (508 min), of which the seven rail runs took 1,818 to 3,328 s each (pending list and the design review's run time). The two sign-off runs took 4,990 s on 8 cores. The out-of-reach records were named in signoff/rail.toml after this run, which had read the row's attempts as text and reported them as an error under the open row.
 
-The rows of the model, the logic's bench and its flow are not built yet.
+The search logic's own rows (Icarus and the OpenROAD flow, one run each, no corner):
+
+| Row | Limit | Figure |
+|---|---|---|
+| failed checks of the self-checking bench, RTL and netlist (738 cases each) | 0 | 0 |
+| outputs unknown after EN or pgood falls, RTL and netlist | 0 | 0 |
+| worst setup slack, slow and fast Liberty, 5% derate, routed (ns) | at least 0 | 9.00 |
+| worst hold slack, same (ns) | at least 0 | 0.159 |
+| routing, antenna and DRC violations after detailed routing | 0 | 0 |
+
+The routed block is 61.6 x 61.6 um with 161 logic cells. The rows of the model are not built yet.
 
 ![VOUT and READY at tt](doc/rail_tt.png)
 
-| Pump | clkgen |
-|---|---|
-| ![pump layout](doc/pump_layout.png) | ![clkgen layout](doc/clkgen_layout.png) |
+| Pump | clkgen | sar_ctrl, routed |
+|---|---|---|
+| ![pump layout](doc/pump_layout.png) | ![clkgen layout](doc/clkgen_layout.png) | ![sar_ctrl layout](doc/sar_ctrl_layout.png) |
 
 ## Layout of the repository
 
@@ -85,6 +95,7 @@ The rows of the model, the logic's bench and its flow are not built yet.
 | layout/ | `cells.tcl`, which draws pump and clkgen with Magic's device generators for the kit, the configuration of their extraction, and `png.py`, which renders the layout pictures in doc/ |
 | spice/ | the level above (`titrate_rail.spice`: the core of ladder, LDO, drivers, pump and divider with the pump's well junctions, and the whole rail) and the d_cosim wrapper of the logic |
 | rtl/ | `sar_ctrl.sv` and its Yosys script |
+| flow/ | configuration, constraints and post-tree step of sar_ctrl in the stock OpenROAD flow on sky130hd, run by `titrate/sar_flow.py` |
 | tb/ | Icarus testbenches of sar_ctrl, the self-checking search bench and the reset test, each run on the RTL and on the synthesised netlist by `titrate/sar_bench.py` |
 | benches/ | ngspice testbenches, one a bench of signoff/rail.toml |
 | titrate/ | waveform measurements and plots used by the benches |
@@ -102,7 +113,7 @@ Draw pump and clkgen (build/layout/), extract them and merge each transistor's f
 
     make layout extracted
 
-The layout pictures `doc/pump_layout.png` and `doc/clkgen_layout.png` are generated by `layout/png.py` (`make doc/pump_layout.png`, with `PYTHON_EXE` a Python that has the klayout module).
+The layout pictures `doc/pump_layout.png`, `doc/clkgen_layout.png` and `doc/sar_ctrl_layout.png` are generated by `layout/png.py` (`make doc/pump_layout.png`, with `PYTHON_EXE` a Python that has the klayout module). The routed search logic comes from `make doc/sar_ctrl_layout.png`, which runs the flow script `titrate/sar_flow.py` into build/sar_flow.
 
 Run the rail at the typical corner, print its figures and write `doc/rail_tt.png` (VOUT and READY):
 

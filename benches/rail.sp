@@ -3,12 +3,16 @@ titrate-rail whole circuit: start-up, calibration and code steps
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
 
-.param tstep15=40u tstep0=48u tstep8=56u
+* code windows from the latest READY over corners and loads; VOUT approaches each
+* code's level with a time constant near 0.9 us, so the 1.5 V steps get 7 us and
+* the 0.8 V steps 6 us to end within a few millivolts
+.param tready=25u
+.param tstep15={tready+5.5u} tstep0={tstep15+7u} tstep8={tstep0+7u}
 * the supply row's run at 10 uA needs calibration and code 8 only, so it holds
-* code 8 from the start and stops where the code steps would begin
+* code 8 from the start and stops once the current after READY has been taken
 .param supply_run={abs(iload - 10u) < 1n ? 1 : 0}
 .param code8_first={supply_run * vddl}
-.param tend={supply_run ? tstep15 : 64u}
+.param tend={supply_run ? tready+3u : tstep8+6u}
 .csparam tend={tend}
 
 * looser than the defaults to halve the run time; figures are means over whole
@@ -55,9 +59,9 @@ xtrim4 t4 0 0 vddl vddl trim4_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
+save v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) i(vvref) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
 run
-wrdata rail.txt v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
+wrdata rail.txt v(vout) v(ready) v(en) v(xrail.strobe) i(vvdd) i(vvddl) i(vvref) v(c0) v(c1) v(c2) v(c3) v(t0) v(t1) v(t2) v(t3) v(t4)
 echo $&tend > rail_end.txt
 rusage all
 .endc

@@ -31,22 +31,22 @@ C {devices/lab_pin.sym} -180 -180 0 0 {name=l108 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -220 -150 0 0 {name=l109 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -180 -120 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -180 -150 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {string from VREF, 2 uA, 26 mV a segment, taps 0.704 to 1.094 V} -400 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=Rtop W=1 L=121.2 model=res_high_po spiceprefix=X mult=1}
+T {string from VREF, 2 uA, 24.6 mV a segment, taps 0.715 to 1.084 V} -400 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=Rtop W=1 L=132.88 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l9 sig_type=std_logic lab=vref_on}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l10 sig_type=std_logic lab=t[16]}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {w/l 1/121.2: 80 mV above the top segment with the switch} 60 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=Rseg[15:0] W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+T {w/l 1/132.88: holds tap 8 and the string current as the segments shrank} 60 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=Rseg[15:0] W=1 L=38.54 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -480 0 0 {name=l12 sig_type=std_logic lab=t[16:1]}
 C {devices/lab_pin.sym} 0 -420 0 0 {name=l13 sig_type=std_logic lab=t[15:0]}
 C {devices/lab_pin.sym} -20 -450 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {w/l 1/40: 13 kohm unit, 26 mV at 2 uA} 60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=Rbot W=1 L=1116.0 model=res_high_po spiceprefix=X mult=1}
+T {w/l 1/38.54: 24.6 mV, 100 mV at VOUT after trim at mid load} 60 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=Rbot W=1 L=1127.68 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l15 sig_type=std_logic lab=t[0]}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {w/l 1/1116.0: 0.704 V, so codes 0 and 15 sit evenly about the trimmed code 8 at 2 to 20 uA} 60 -310 0 0 0.2 0.2 {}
+T {w/l 1/1127.68: 0.715 V, tap 8 unchanged at the trim's centre} 60 -310 0 0 0.2 0.2 {}
 T {select complements} 400 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=Minvp[3:0] L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
 C {devices/lab_pin.sym} 420 -630 0 0 {name=l21 sig_type=std_logic lab=VDDL}

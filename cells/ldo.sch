@@ -26,8 +26,8 @@ T {pmos cascodes} 840 790 0 0 0.2 0.2 {}
 T {wide-swing mirror, out1 reaches VDD - 0.3 V} 1640 790 0 0 0.2 0.2 {}
 T {off: pass gate to VDD} 2440 790 0 0 0.2 0.2 {}
 T {over 1 mA at 0.55 V dropout, ss_cold} 2840 790 0 0 0.2 0.2 {}
-T {2 pF miller, loop ugf 240 to 280 kHz} 40 1040 0 0 0.2 0.2 {}
-T {150 kohm: zero near 530 kHz against the pump's reflected load} 40 1140 0 0 0.2 0.2 {}
+T {2 pF miller, loop ugf 300 to 370 kHz} 40 1040 0 0 0.2 0.2 {}
+T {250 kohm: zero near 310 kHz, damps the ring with the pump's reflected load at ss_cold} 40 1140 0 0 0.2 0.2 {}
 T {16 x 25 pF decoupling} 440 1040 0 0 0.2 0.2 {}
 T {about 1/200 of the pass device, long L against DIBL} 840 1040 0 0 0.2 0.2 {}
 T {sink off above about 80 uA of pass current} 1640 1040 0 0 0.2 0.2 {}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 2820 750 0 0 {name=l138 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cmiller W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l139 lab=mz}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l140 lab=vclk}
-C {sky130_fd_pr/res_high_po.sym} 0 1170 0 0 {name=Rzero W=1 L=460 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1170 0 0 {name=Rzero W=1 L=767 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1140 0 0 {name=l300 lab=out1}
 C {devices/lab_pin.sym} 0 1200 0 0 {name=l301 lab=mz}
 C {devices/lab_pin.sym} -20 1170 0 0 {name=l302 lab=VSS}

@@ -23,6 +23,8 @@ def synthetic_run(end=END, offset=0.0):
         "strobe": np.where((time > 10e-6) & (time < 10.1e-6), VDDL, 0.0),
         "i_vdd": np.full_like(time, -200e-6),
         "i_vddl": np.full_like(time, -50e-6),
+        # the reference current follows the divider's load, 1 uA more at code 15
+        "i_vref": -(3.0e-6 + np.where(code == 15, 1.0e-6, 0.0)),
     }
     for bit in range(4):
         waves[f"code{bit}"] = np.where((code >> bit) & 1, VDDL, 0.0)
@@ -37,6 +39,8 @@ def test_figures_of_known_run():
     assert [code for code, _ in figures["errors"]] == [0, 15, 8]
     assert all(error == pytest.approx(10.0, abs=0.1) for _, error in figures["errors"])
     assert figures["supply_ua"] == pytest.approx(250.0, rel=1e-6)
+    assert figures["vref_ua"] == pytest.approx(4.0, rel=1e-6)
+    assert [current for _, current in figures["references"]] == pytest.approx([3.0, 4.0, 3.0])
 
 
 def test_supply_run_of_one_code_8_window():
@@ -98,3 +102,17 @@ def test_garbled_file_fails(tmp_path):
         read_wrdata(path, COLUMNS)
     (tmp_path / "rail_end.txt").write_text("3e-05\n")
     assert main([str(tmp_path)]) == 1
+
+
+def test_code_step_settling_of_known_exponential():
+    # the code-15 window at 18 us approaches its level with tau 0.5 us, so a 1.5 V
+    # step is within 10 mV after 0.5 us ln(150)
+    waves = synthetic_run()
+    time = waves["time"]
+    later = time >= 18e-6
+    waves["vout"][later] = -4.25 + 1.5 * np.exp(-(time[later] - 18e-6) / 0.5e-6)
+    figures, _ = rail_figures(waves, END)
+    settled = dict(figures["steps_settled"])
+    assert settled[15] == pytest.approx(0.5 * np.log(150), abs=0.1)
+    assert figures["step_settle_us"] == pytest.approx(settled[15], abs=1e-9)
+    assert settled[0] < 0.2

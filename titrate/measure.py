@@ -64,6 +64,31 @@ def drift(time, value, period, stop, periods):
     return float(means.max() - means.min())
 
 
+def window_means(time, value, start, stop, period=100e-9):
+    """Means of the whole periods from start up to stop, where the last may end a hair early."""
+    count = int(np.floor((stop - start) / period + 1e-6))
+    if count < 1:
+        raise MeasureError("window is shorter than one period")
+    end = min(start + count * period, np.asarray(time)[-1])
+    return period_means(time, value, period, end, count)
+
+
+def settled_after(time, value, start, stop, band, period=100e-9, final_periods=10):
+    """Time from start after which every period mean stays within band of the final level.
+
+    The final level is the mean of the last final_periods periods before stop, so a
+    window that is still moving there reads as settled late, never early.
+    """
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    means = window_means(time, value, start, stop, period)
+    if means.size <= final_periods:
+        raise MeasureError("window holds no more periods than the final level needs")
+    final = means[-final_periods:].mean()
+    outside = np.flatnonzero(np.abs(means - final) > band)
+    return (0.0 if outside.size == 0 else float((outside[-1] + 1) * period)), float(final)
+
+
 def settling_time(time, value, target, band, start, stop):
     """Time from start until value last enters target +- band, within start..stop.
 

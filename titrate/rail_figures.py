@@ -6,11 +6,12 @@ import sys
 import numpy as np
 
 from titrate.measure import (MeasureError, drift, first_crossing, mean_over,
-                             settling_time, worst)
+                             settled_after, settling_time, worst)
 
 PERIOD = 100e-9
 BAND = 0.05
-COLUMNS = ["vout", "ready", "en", "strobe", "i_vdd", "i_vddl", "code0", "code1", "code2", "code3"]
+STEP_BAND = 0.01
+COLUMNS = ["vout", "ready", "en", "strobe", "i_vdd", "i_vddl", "i_vref", "code0", "code1", "code2", "code3"]
 
 
 def setting(code):
@@ -90,15 +91,24 @@ def rail_figures(waves, end):
     measure("startup_us", startup)
 
     # error over the last microsecond of every code window, and how still it was there
-    errors, settles = [], []
+    # the first window's step is READY, where sel leaves code 8
+    errors, settles, references, steps_settled = [], [], [], []
     for (start, code), (stop, _) in zip(steps[:-1], steps[1:]):
         if stop - 11 * PERIOD < t_ready:
             raise MeasureError(f"code {code} window ends before READY")
+        after, _ = settled_after(time, vout, max(start, t_ready), stop, STEP_BAND)
+        steps_settled.append((code, 1e6 * after))
         level = mean_over(time, vout, stop - 11 * PERIOD, stop - PERIOD)
         errors.append((code, 1e3 * (level - setting(code))))
         settles.append((code, 1e3 * drift(time, vout, PERIOD, stop - PERIOD, 10)))
+        references.append((code, -1e6 * mean_over(time, waves["i_vref"], stop - 11 * PERIOD,
+                                                   stop - PERIOD)))
     figures["errors"] = errors
     figures["settles"] = settles
+    figures["references"] = references
+    figures["steps_settled"] = steps_settled
+    figures["step_settle_us"] = max(after for _, after in steps_settled)
+    figures["vref_ua"] = max(current for _, current in references)
     measure("error8_mv", lambda: worst(error for code, error in errors if code == 8))
 
     # both supplies, after calibration, in the last code window
@@ -127,6 +137,10 @@ def main(argv=None):
     for code, settle in figures.pop("settles"):
         print(f"settle_mv = {settle:.3f}")
         print(f"settle_code{code}_mv = {settle:.3f}")
+    for code, current in figures.pop("references"):
+        print(f"vref_code{code}_ua = {current:.3f}")
+    for code, after in figures.pop("steps_settled"):
+        print(f"step_settle_code{code}_us = {after:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -38,6 +38,8 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The loop-step testbench's per-period means of VCLK scattered by 20 mV at ff_hot at reltol 1e-2. Fix: reltol 5e-3, an 8% step of the reference and means over two clock periods.
 - At t = 0 the class-AB sink is on with no load, so VCLK sagged about 100 mV and VOUT took 3 us to recover in the loop-step testbench. Fix: VOUT starts from an initial condition near its level, and the step comes at 3.5 us.
 - The merged resistor strings were first sized with two heads a joint. The kit's res_high_po model has one head a device of about 300 ohm at w = 1, so each joint adds 1.17 um of L. VCLK at trim 16 is now within 0.1 mV of the unit strings at the three corners.
+- A soft start of VCLK, a 1 uA ramp on 4 pF as a second input beside vtap on the reference side of the input pair, left the pump's largest junction forward bias at 1.16 V (ss_cold) and 0.93 V (ff_hot) in the stress testbench. The LDO's pass gate sat at VDD until the ramp was 0.45 V, then VCLK caught up at about 1 V/us, and the forward bias came from clkgen's first flying pulses at VCLK near 1.25 V, which ran while the boost phases were still high and the stage-1 PMOS off. Not kept. The junctions need the start of clkgen's phases to be ordered, not a slower VCLK.
+- With the 150 kohm zero resistor, VOUT at ss_cold still rang near 175 kHz after enable and after each trim step (a 91 mV trim step overshot by 11 to 12 mV), so drift8 stayed above 5 mV until 13.5 us after enable and the second decision needed 3.9 us to settle within 5 mV (settling sweep, schematic LDO, extracted pump and clkgen). Fix: 250 kohm, a zero near 310 kHz. The same sweep then reads drift8 within 3.5 mV from 11.5 us, the 91 mV step within 5.2 mV after 2 us, and code steps within 10 mV in 3.9 to 4.7 us. 350 kohm damped the ring further but slowed every step at tt and ff_hot and the code steps to 4.9 us, and with the Miller capacitor at a quarter it still read 45.2 degrees, so ldo_pm no longer caught that slip.
 
 ## bias
 

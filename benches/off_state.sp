@@ -1,7 +1,8 @@
 titrate-rail whole circuit held off: currents from VREF and both supplies with EN low
 .include $ROOT/spice/titrate_rail.spice
-.include $ROOT/spice/sar_ctrl_cosim.spice
-.model sar_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
+* the logic as its synthesised netlist of kit cells, so that its leakage and the
+* clock gate's own switching count in the current from VDDL
+.include $ROOT/build/rtl/sar_ctrl.spice
 
 * supplies and reference
 vvdd vdd 0 {vdd}

@@ -22,7 +22,10 @@ set_input_delay {*}$outside -min 1 $inputs
 set_output_delay {*}$outside -max 20 $outputs
 set_output_delay {*}$outside -min 0 $outputs
 
-# en and pgood clear every register at once and reach the search only through
-# the two-flop synchroniser, so they are bounded rather than timed against clk
+# en and pgood clear every register at once, open the clock gate and reach the
+# search only through the two-flop synchroniser, so they are bounded rather than
+# timed against clk
+# until en_run rises every other register holds its reset value, so a short
+# first pulse from the gate can move only the synchroniser
 set_max_delay 10 -ignore_clock_latency -from $resets
 set_false_path -hold -from $resets

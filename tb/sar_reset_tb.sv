@@ -1,6 +1,21 @@
 `timescale 1ns/10ps
 
-module sar_reset_tb;
+// the calibration timing comes from the RTL's parameter defaults, through titrate/sar_bench.py
+module sar_reset_tb #(
+  parameter int T_START = 0,
+  parameter int T_STEP3 = 0,
+  parameter int T_STEP2 = 0,
+  parameter int T_STEP1 = 0,
+  parameter int T_STEP0 = 0
+);
+
+  if (T_START < 1 || T_STEP3 < 2 || T_STEP2 < 2 || T_STEP1 < 2 || T_STEP0 < 2)
+    $error("sar_reset_tb: calibration timing not given");
+
+  // decision edges counted from the first one that sees en and pgood high
+  localparam int FIRST_DECISION = 3 + T_START;
+  localparam int SECOND_DECISION = FIRST_DECISION + T_STEP3;
+  localparam int READY_EDGE = SECOND_DECISION + T_STEP2 + T_STEP1 + T_STEP0;
 
   logic clk = 1'bx;
   logic en = 1'bx;
@@ -110,41 +125,41 @@ module sar_reset_tb;
     pgood = 1'b1;
     code = 4'bxxxx;
     cmp = 1'bx;
-    run_cycles(200, 0);
+    run_cycles((FIRST_DECISION + READY_EDGE) / 2, 0);
     hold_low("pgood falls during a search on an unknown comparator", "pgood", 20);
 
     // READY with an unknown code, then en falls
     en = 1'b1;
     pgood = 1'b1;
-    run_cycles(320, 1);
+    run_cycles(READY_EDGE + 20, 1);
     code = 4'bx0z1;
     run_cycles(5, 1);
     hold_low("en falls after READY, code unknown", "en", 20);
 
-    // pgood unknown in the middle of a search, then pgood falls
+    // pgood unknown over the first decision, then pgood falls
     en = 1'b1;
     pgood = 1'b1;
-    run_cycles(60, 1);
+    run_cycles(FIRST_DECISION - 5, 1);
     pgood = 1'bx;
     run_cycles(10, 1);
     hold_low("pgood falls, pgood was unknown", "pgood", 20);
 
-    // en falls on a rising clock edge with data inputs unknown
+    // en falls on the second decision's clock edge with data inputs unknown
     en = 1'b1;
     pgood = 1'b1;
-    run_cycles(150, 1);
+    run_cycles(SECOND_DECISION - 1, 1);
     cmp = 1'bz;
     code = 4'bzzzz;
     @(posedge clk);
-    hold_low("en falls on a clock edge", "en", 20);
+    hold_low("en falls on a decision edge", "en", 20);
 
-    // pgood falls on a rising clock edge
+    // pgood falls on the clock edge that raises the last strobe
     en = 1'b1;
     pgood = 1'b1;
-    run_cycles(150, 1);
+    run_cycles(READY_EDGE - 2, 1);
     cmp = 1'bx;
     @(posedge clk);
-    hold_low("pgood falls on a clock edge", "pgood", 20);
+    hold_low("pgood falls on a strobe edge", "pgood", 20);
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

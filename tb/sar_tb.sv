@@ -1,15 +1,38 @@
 `timescale 1ns/10ps
 
-module sar_tb;
+// the calibration timing comes from the RTL's parameter defaults, through titrate/sar_bench.py
+module sar_tb #(
+  parameter int T_START = 0,
+  parameter int T_STEP3 = 0,
+  parameter int T_STEP2 = 0,
+  parameter int T_STEP1 = 0,
+  parameter int T_STEP0 = 0
+);
+
+  if (T_START < 1 || T_STEP3 < 2 || T_STEP2 < 2 || T_STEP1 < 2 || T_STEP0 < 2)
+    $error("sar_tb: calibration timing not given");
 
   localparam real PERIOD = 100.0;
-  localparam int T_START = 100;
-  localparam int T_STEP = 40;
   localparam int SYNC_STAGES = 2;
 
-  // edges counted from the first one that sees en and pgood high
-  localparam int FIRST_DECISION = SYNC_STAGES + 1 + T_START + T_STEP;
-  localparam int READY_EDGE = FIRST_DECISION + 4 * T_STEP;
+  // decision edges, counted from the first one that sees en and pgood high
+  localparam int DECISION4 = SYNC_STAGES + 1 + T_START;
+  localparam int DECISION3 = DECISION4 + T_STEP3;
+  localparam int DECISION2 = DECISION3 + T_STEP2;
+  localparam int DECISION1 = DECISION2 + T_STEP1;
+  localparam int DECISION0 = DECISION1 + T_STEP0;
+  localparam int READY_EDGE = DECISION0;
+
+  function automatic int decided_on(int edge_number);
+    case (edge_number)
+      DECISION4: return 4;
+      DECISION3: return 3;
+      DECISION2: return 2;
+      DECISION1: return 1;
+      DECISION0: return 0;
+      default:   return -1;
+    endcase
+  endfunction
 
   // analog loop in mV at VOUT, the comparator offset in mV at its input
   localparam real TARGET_MV = -3560.0;
@@ -17,8 +40,10 @@ module sar_tb;
   localparam real DIVIDER_GAIN = 3.96;
 
   logic clk = 1'b0;
-  logic en = 1'b0;
-  logic pgood = 1'b0;
+  // unknown until the first case drives them low, because from a 0 at time 0
+  // the RTL's clear would see no falling edge and the gated clock no rising one
+  logic en = 1'bx;
+  logic pgood = 1'bx;
   logic cmp = 1'b0;
   logic [3:0] code = 4'd0;
   logic en_run, strobe, comp_en, ready;
@@ -81,8 +106,8 @@ module sar_tb;
   always @(posedge clk) begin
     if (arm) begin
       edges++;
-      if (edges >= FIRST_DECISION && edges <= READY_EDGE && (edges - FIRST_DECISION) % T_STEP == 0) begin
-        decided = 4 - (edges - FIRST_DECISION) / T_STEP;
+      decided = decided_on(edges);
+      if (decided >= 0) begin
         if (!comparator(reference_trim, 8)) reference_trim &= ~(1 << decided);
         if (decided > 0) reference_trim |= 1 << (decided - 1);
       end
@@ -121,15 +146,15 @@ module sar_tb;
     logic want_ready;
 
     // outputs may still be moving just after en or pgood changed
-    if ($realtime - arm_changed < 10.0) return;
+    if (cases == 0 || $realtime - arm_changed < 10.0) return;
     n = arm ? edges : 0;
     want_ready = n >= READY_EDGE;
 
     if (en_run !== (n >= SYNC_STAGES))
       miss(EN_RUN, $sformatf("%b after edge %0d, expected %b", en_run, n, n >= SYNC_STAGES));
-    if (comp_en !== (n > SYNC_STAGES && n < READY_EDGE))
+    if (comp_en !== (n >= SYNC_STAGES && n < READY_EDGE))
       miss(COMP_EN, $sformatf("%b after edge %0d", comp_en, n));
-    if (strobe !== (n >= FIRST_DECISION - 1 && n < READY_EDGE && (n - FIRST_DECISION + 1) % T_STEP == 0))
+    if (strobe !== (decided_on(n + 1) >= 0))
       miss(STROBE, $sformatf("%b after edge %0d", strobe, n));
     if (ready !== want_ready)
       miss(READY, $sformatf("%b after edge %0d", ready, n));
@@ -240,14 +265,14 @@ module sar_tb;
                  random_error, random_offset);
     end
 
-    // every phase of the search: synchroniser, IDLE, SETTLE, each step and after READY
-    positions = '{0, 1, 2, 3, 60, FIRST_DECISION - T_STEP - 1};
-    for (int bit_step = 0; bit_step < 5; bit_step++) begin
-      positions.push_back(FIRST_DECISION + bit_step * T_STEP - 20);
-      positions.push_back(FIRST_DECISION + bit_step * T_STEP - 1);
-      positions.push_back(FIRST_DECISION + bit_step * T_STEP);
-    end
-    positions.push_back(READY_EDGE + 10);
+    // every phase of the search: synchroniser, the first wait, each step and after READY
+    positions = '{0, 1, 2, 3, 10, DECISION4 - 2,
+                  DECISION4 - T_START / 2, DECISION4 - 1, DECISION4,
+                  DECISION3 - T_STEP3 / 2, DECISION3 - 1, DECISION3,
+                  DECISION2 - T_STEP2 / 2, DECISION2 - 1, DECISION2,
+                  DECISION1 - T_STEP1 / 2, DECISION1 - 1, DECISION1,
+                  DECISION0 - T_STEP0 / 2, DECISION0 - 1, DECISION0,
+                  READY_EDGE + 10};
 
     foreach (positions[p])
       for (int w = 0; w < 5; w++) begin
@@ -292,6 +317,7 @@ module sar_tb;
     error_mv = 120.0;
     end_case(220);
 
+    $display("READY on edge %0d", READY_EDGE);
     $display("checked %0d cases", cases);
     $display("failures = %0d", failures);
     $finish;

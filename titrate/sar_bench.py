@@ -15,6 +15,10 @@ WRAPPER = ROOT / "tb" / "sar_dut.sv"
 # testbench and the figure that it prints last
 BENCHES = {"sar_tb": "failures", "sar_reset_tb": "unknown_outputs"}
 
+# calibration timing, taken from sar_ctrl's parameter defaults and given to both testbenches
+TIMING = ("T_START", "T_STEP3", "T_STEP2", "T_STEP1", "T_STEP0")
+SYNC_STAGES = 2
+
 # a whole run takes seconds; a hang must not hold the sign-off
 TIMEOUT_S = 600
 
@@ -31,12 +35,33 @@ def kit_models():
     return [verilog / "primitives.v", verilog / "sky130_fd_sc_hd.v"]
 
 
-def sources(view, bench):
-    """Compile options and files. The testbench comes first, so that its timescale reaches the netlist."""
+def read_timing(text):
+    """The calibration timing in clock cycles from the parameter defaults in sar_ctrl's source."""
+    found = {}
+    for name, value in re.findall(r"\bparameter\s+int\s+(\w+)\s*=\s*(\d+)\s*[,)]", text):
+        if name in found:
+            raise BenchError(f"parameter {name} is given twice in {RTL.name}")
+        found[name] = int(value)
+    missing = [name for name in TIMING if name not in found]
+    if missing:
+        raise BenchError(f"{RTL.name} has no default for {', '.join(missing)}")
+    return {name: found[name] for name in TIMING}
+
+
+def ready_edge(timing):
+    """The clock edge that raises READY, counted from the first one that sees EN and pgood high."""
+    return SYNC_STAGES + 1 + sum(timing.values())
+
+
+def sources(view, bench, timing):
+    """Compile options and files. The testbench comes first, so that its timescale reaches the netlist,
+    and the kit's models come last, because they turn off implicit nets. The RTL instantiates the kit's
+    clock gate, so both views need the models."""
+    options = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] + [f"-P{bench}.{name}={value}" for name, value in timing.items()]
     testbench = [WRAPPER, ROOT / "tb" / f"{bench}.sv"]
     if view == "rtl":
-        return [], testbench + [RTL]
-    return ["-DNETLIST", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"], testbench + [NETLIST] + kit_models()
+        return options, testbench + [RTL] + kit_models()
+    return ["-DNETLIST"] + options, testbench + [NETLIST] + kit_models()
 
 
 def find_icarus():
@@ -64,9 +89,9 @@ def check_inputs():
         raise BenchError(f"{NETLIST} is older than {RTL}: run make rtl")
 
 
-def run_one(icarus, folder, view, bench):
+def run_one(icarus, folder, view, bench, timing):
     """Compiles and runs one testbench, and returns its figure and its listed misses."""
-    options, files = sources(view, bench)
+    options, files = sources(view, bench, timing)
     image = folder / f"{bench}_{view}.vvp"
     log = folder / f"{bench}_{view}.log"
     iverilog, vvp = icarus
@@ -93,7 +118,18 @@ def run_one(icarus, folder, view, bench):
     misses = [line for line in result.stdout.splitlines() if line.startswith(("FAIL ", "UNKNOWN "))]
     if len(misses) != int(values[0]):
         raise BenchError(f"{bench} on the {view} counts {values[0]} but lists {len(misses)}, see {log}")
+    check_ready_edge(result.stdout, bench, view, timing)
     return int(values[0]), misses
+
+
+def check_ready_edge(output, bench, view, timing):
+    """The self-checking testbench prints the READY edge that it expects, which must be this script's."""
+    if bench != "sar_tb":
+        return
+    edges = re.findall(r"^READY on edge (\d+)$", output, re.MULTILINE)
+    if edges != [str(ready_edge(timing))]:
+        raise BenchError(f"{bench} on the {view} expects READY on edge {', '.join(edges) or 'none'}, "
+                         f"the RTL's timing gives {ready_edge(timing)}")
 
 
 def main(argv=None):
@@ -104,12 +140,15 @@ def main(argv=None):
     try:
         icarus = find_icarus()
         check_inputs()
+        timing = read_timing(RTL.read_text())
+        print("timing: " + ", ".join(f"{name} {value}" for name, value in timing.items())
+              + f" cycles, READY on edge {ready_edge(timing)} after EN and pgood")
         args.folder.mkdir(parents=True, exist_ok=True)
         folder = args.folder.resolve()
         totals = dict.fromkeys(BENCHES.values(), 0)
         for view in ("rtl", "netlist"):
             for bench, figure in BENCHES.items():
-                value, misses = run_one(icarus, folder, view, bench)
+                value, misses = run_one(icarus, folder, view, bench, timing)
                 for line in misses[:SHOWN]:
                     print(f"{view}: {line}")
                 if len(misses) > SHOWN:

@@ -3,11 +3,11 @@ module sar_ctrl #(
   // to that of bit n
   // the testbenches and the flow take these defaults, so a retune from
   // measured settling changes them here alone
-  parameter int T_START = 100,
-  parameter int T_STEP3 = 32,
-  parameter int T_STEP2 = 26,
-  parameter int T_STEP1 = 22,
-  parameter int T_STEP0 = 18
+  parameter int T_START = 115,
+  parameter int T_STEP3 = 36,
+  parameter int T_STEP2 = 33,
+  parameter int T_STEP1 = 27,
+  parameter int T_STEP0 = 23
 ) (
   input  logic       clk,
   input  logic       en,

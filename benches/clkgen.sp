@@ -1,4 +1,4 @@
-clkgen non-overlap gaps with the pump as load, VCLK 1.35, 1.9 and 2.35 V
+clkgen non-overlap gaps of the flying and boost phases with the pump as load, VCLK 1.35, 1.9 and 2.35 V
 .param vclk=1.9
 
 * supplies
@@ -33,11 +33,12 @@ let run = 0
 foreach level 1.35 1.9 2.35
   alterparam vclk = $level
   reset
-  save v(fa1) v(fb1) v(fa2) v(fb2)
+  save v(fa1) v(fb1) v(fa2) v(fb2) v(ba) v(bb) v(vdd)
   tran 20p 3u 0 0.1n
+  let vdd_level = mean(v(vdd))
   let run = run + 1
-  wrdata clkgen_{$&run}.txt v(fa1) v(fb1) v(fa2) v(fb2)
-  echo $&run $level 2e-6 >> clkgen_runs.txt
+  wrdata clkgen_{$&run}.txt v(fa1) v(fb1) v(fa2) v(fb2) v(ba) v(bb)
+  echo $&run $level 2e-6 $&vdd_level >> clkgen_runs.txt
 end
 rusage all
 .endc

@@ -535,6 +535,12 @@ proc draw_clkgen {} {
         {Mdly2na n 1.5 0.65 2 dela phian VSS}
         {Moffpa p 2 0.15 1 offa phia VDDL}
         {Moffna n 1 0.15 1 offa phia VSS}
+        {Mdly3pa p 0.42 0.3 1 slowa dela VDDL}
+        {Mdly3na n 0.42 0.8 1 slowa dela VSS}
+        {Mdly4pa p 1.5 0.65 2 latea slowa VDDL}
+        {Mdly4na n 1.5 0.65 2 latea slowa VSS}
+        {Mdly5pa p 2 0.15 1 latean latea VDDL}
+        {Mdly5na n 1 0.15 1 latean latea VSS}
         {Mnor1b p 2 0.15 1 m1b clk VDDL}
         {Mnor4b n 0.5 0.15 1 phib clk VSS}
         {Mnor2b p 2 0.15 1 m2b dela m1b}
@@ -547,15 +553,21 @@ proc draw_clkgen {} {
         {Mdly2nb n 1.5 0.65 2 delb phibn VSS}
         {Moffpb p 2 0.15 1 offb phib VDDL}
         {Moffnb n 1 0.15 1 offb phib VSS}
+        {Mdly3pb p 0.42 0.3 1 slowb delb VDDL}
+        {Mdly3nb n 0.42 0.8 1 slowb delb VSS}
+        {Mdly4pb p 1.5 0.65 2 lateb slowb VDDL}
+        {Mdly4nb n 1.5 0.65 2 lateb slowb VSS}
+        {Mdly5pb p 2 0.15 1 latebn lateb VDDL}
+        {Mdly5nb n 1 0.15 1 latebn lateb VSS}
         gap
         {Mlsp1a ph 3 0.5 1 xa ya vclk}
-        {Mlsn1a nh 5 0.5 2 xa phia VSS}
+        {Mlsn1a nh 5 0.5 2 xa latea VSS}
         {Mlsp2a ph 3 0.5 1 ya xa vclk}
-        {Mlsn2a nh 5 0.5 2 ya offa VSS}
+        {Mlsn2a nh 5 0.5 2 ya latean VSS}
         {Mlsp1b ph 3 0.5 1 xb yb vclk}
-        {Mlsn1b nh 5 0.5 2 xb phib VSS}
+        {Mlsn1b nh 5 0.5 2 xb lateb VSS}
         {Mlsp2b ph 3 0.5 1 yb xb vclk}
-        {Mlsn2b nh 5 0.5 2 yb offb VSS}
+        {Mlsn2b nh 5 0.5 2 yb latebn VSS}
         gap
         {Mlsp1ua ph 3 0.5 1 ua za VDD}
         {Mlsn1ua nh 5 0.5 2 ua phia VSS}
@@ -592,7 +604,7 @@ proc draw_clkgen {} {
     }
     set tracks {
         clk en clkb enb clk_s m1a m2a m1b m2b phia phib phian dela
-        phibn delb offa offb xa xb ya yb ua ub za zb
+        phibn delb slowa latea latean slowb lateb latebn offa offb xa xb ya yb ua ub za zb
         sxa sa sxb sb na ga e1a nb gb e1b ba bb fa1 fb1 d3a1 d3b1
     }
     set feeds {ya yb d3a1 d3b1 fa1 fb1}

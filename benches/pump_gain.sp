@@ -24,10 +24,11 @@ rbb bbs bb 300
 vdd vdd 0 {vdd}
 xdut fa1 fb1 fa2 fb2 ba bb vout mid vdd 0 pump
 
-* well junctions as placed beside the pump in the level above, deep n-well on vdd
-xpw1 mid vdd pwell_dnw area=500 perim=90
-xpw2 vout vdd pwell_dnw area=500 perim=90
-xdnw 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1560 perim=172
+* well junctions with the drawn areas and perimeters, as layout/wells.py reads them from
+* Magic's extraction of the pump; deep n-well on vdd
+xpw1 mid vdd pwell_dnw area=435.45 perim=96.82
+xpw2 vout vdd pwell_dnw area=435.45 perim=96.82
+xdnw 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1092 perim=184
 
 * the same card as in spice/titrate_rail.spice, where it is defined inside titrate_core
 .subckt pwell_dnw a c area=1 perim=1

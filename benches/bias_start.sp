@@ -64,6 +64,7 @@ meas tran early_max max v(pgood2) from=0 to=$&early_end
 let ramp_early_pgood = early_max gt half
 
 print start_us ib_ldo_ua idd_ua idd_off_na iddl_off_na ramp_pgood_v ramp_early_pgood
+rusage all
 .endc
 
 .end

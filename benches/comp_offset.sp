@@ -98,5 +98,6 @@ let supply_ua = -1e6 * supply_on
 let off_na = -1e9 * supply_off
 echo "supply_ua = $&supply_ua"
 echo "off_na = $&off_na"
+rusage all
 .endc
 .end

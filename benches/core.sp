@@ -1,6 +1,6 @@
-titrate-rail core: load regulation and ripple at code 15, trim 16
+titrate-rail core: load regulation, ripple and loop step at code 15, trim 16
 .include $ROOT/spice/titrate_rail.spice
-.param tload=20u tend=34u
+.param tload=6.5u tend=21.5u
 .csparam tload={tload}
 .csparam tend={tend}
 
@@ -15,10 +15,10 @@ vvddl vddl 0 {vddl}
 vvref vref_src 0 1.2
 rvref vref_src vref 500
 
-* clock and enable through their source impedance
+* clock through its source impedance, enabled from the start
 vclk clk_src 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 0.5u 0 0.501u {vddl})
+ven en_src 0 {vddl}
 ren en_src en 50
 
 * code 15 and trim 16 held by logic-level sources
@@ -38,11 +38,18 @@ cload vout 0 100p
 vmark mark 0 pwl(0 2 {tload} 2 {tload+10n} 20)
 bload 0 vout i = 1e-6 * v(mark) * 0.5 * (1 - tanh((v(vout) + 0.1) / 0.025))
 
+* the pump starts charged as it is with the clock low, stage 1 at mid and stage 2 at VOUT,
+* so that it skips its climb from 0 V; the LDO finds its own level in the operating point
+* and then takes about 6 us to settle, because its pass gate must move about 0.2 V to
+* carry the drivers' current once the clock runs
+.ic v(vout)=-4.317 v(xcore.mid)=-2.159
++ v(xcore.xpump.ta1)=-2.159 v(xcore.xpump.tb1)=0 v(xcore.xpump.ta2)=-2.159 v(xcore.xpump.tb2)=-4.317
+
 .control
 set num_threads=1
-save v(vout) v(mark)
+save v(vout) v(xcore.vclk) v(mark)
 run
-wrdata core.txt v(vout) v(mark)
+wrdata core.txt v(vout) v(xcore.vclk) v(mark)
 echo $&tload $&tend > core_times.txt
 rusage all
 .endc

@@ -62,5 +62,6 @@ print ugf0_khz pm_deg
 let ugf15_khz = ugf15/1000
 let pm_deg = 180 + lag15
 print ugf15_khz pm_deg
+rusage all
 .endc
 .end

@@ -65,5 +65,6 @@ let vout_v = vout_mean
 echo "gain = $&gain"
 echo "vout_v = $&vout_v"
 echo "drift_mv = $&drift_mv"
+rusage all
 .endc
 .end

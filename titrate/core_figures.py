@@ -1,12 +1,11 @@
-"""Load regulation and ripple from the core testbench's waveforms."""
+"""Load regulation, ripple and the loop's step response from the core testbench's waveforms."""
 import argparse
 import os
 import sys
 
-import numpy as np
-
 from titrate.measure import MeasureError, drift, mean_over, ripple_pp
 from titrate.rail_figures import PERIOD, read_wrdata
+from titrate.step_response import COLUMNS, load_step_figures, print_figures
 
 WINDOW = 10
 RIPPLE_PERIODS = 100
@@ -21,7 +20,7 @@ def core_figures(waves, t_load, end):
     # ripple over 10 us at 20 uA, which must already have settled
     if end - RIPPLE_PERIODS * PERIOD < t_load:
         raise MeasureError("the ripple span starts before the load step")
-    return {
+    figures = {
         "vout_2u_v": light,
         "vout_20u_v": heavy,
         "loadreg_mv": 1e3 * (heavy - light),
@@ -29,6 +28,8 @@ def core_figures(waves, t_load, end):
         "settle_2u_mv": 1e3 * drift(time, vout, PERIOD, t_load, WINDOW),
         "settle_20u_mv": 1e3 * drift(time, vout, PERIOD, end, RIPPLE_PERIODS),
     }
+    figures.update(load_step_figures(waves, t_load, end))
+    return figures
 
 
 def main(argv=None):
@@ -38,13 +39,12 @@ def main(argv=None):
     try:
         with open(os.path.join(args.run_dir, "core_times.txt")) as handle:
             t_load, end = (float(word) for word in handle.read().split()[:2])
-        waves = read_wrdata(os.path.join(args.run_dir, "core.txt"), ["vout", "mark"])
+        waves = read_wrdata(os.path.join(args.run_dir, "core.txt"), COLUMNS)
         figures = core_figures(waves, t_load, end)
     except (OSError, ValueError, MeasureError) as error:
         print(f"core_figures: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
     return 0
 
 

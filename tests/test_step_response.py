@@ -102,9 +102,21 @@ def test_dip_without_ring_reads_no_overshoot():
 
 
 def test_ring_longer_than_a_third_of_the_watch_fails():
-    time, value = second_order_step(0.3, ring_period=7e-6)
+    time, value = second_order_step(0.2, ring_period=6.5e-6)
     with pytest.raises(MeasureError, match="under 3 periods"):
         response(time, value, T_STEP, STOP, PERIOD, 1e-6, expect=-1)
+
+
+def test_two_lobes_need_two_periods():
+    # solver wander of 0.3 mV hides the third lobe of a well-damped 100 mV step
+    time, value = second_order_step(0.7, ring_period=6.5e-6)
+    wander = 3e-4 * np.sin(2 * math.pi * time / 1.3e-6)
+    figures = response(time, value + wander, T_STEP, STOP, PERIOD, 1e-6, expect=-1)
+    assert figures["lobes"] == 2
+    assert figures["overshoot_pct"] == pytest.approx(expected_overshoot(0.7), rel=0.1)
+    time, value = second_order_step(0.7, ring_period=10e-6)
+    with pytest.raises(MeasureError, match="under 2 periods"):
+        response(time, value + wander, T_STEP, STOP, PERIOD, 1e-6, expect=-1)
 
 
 def test_sign_error_is_caught():

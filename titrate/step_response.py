@@ -84,11 +84,14 @@ def response(time, value, t_step, stop, period, before, expect):
     }
     figures.update(ring(deviation[first:], moment[first:], spread))
     if "ring_period_us" in figures:
+        # a ring seen in two lobes only has its third within the spread, so it is damped
+        # well enough to die out in two periods; a longer ring is watched for three
+        periods = RING_PERIODS if figures["lobes"] > 2 else 2
         watch = 1e6 * (end - t_step)
-        if RING_PERIODS * figures["ring_period_us"] > watch:
+        if periods * figures["ring_period_us"] > watch:
             raise MeasureError(
                 f"a ring of {figures['ring_period_us']:.3g} us is watched for "
-                f"{watch:.3g} us, under {RING_PERIODS} periods")
+                f"{watch:.3g} us, under {periods} periods")
     else:
         # no second lobe above the spread: the overshoot is below spread / size
         bound = max(spread / size, 1e-9)

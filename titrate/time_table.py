@@ -1,5 +1,6 @@
 """Simulation time and time points of each bench, from the ngspice logs of sign-off runs."""
 import argparse
+import os
 import re
 import sys
 import tomllib
@@ -51,17 +52,35 @@ def load_config(path):
     return config.get("name", path.stem), benches
 
 
+def walk(top):
+    """os.walk through linked folders, each real folder once."""
+    seen = set()
+    for folder, subfolders, files in os.walk(top, followlinks=True):
+        real = os.path.realpath(folder)
+        if real in seen:
+            subfolders.clear()
+            continue
+        seen.add(real)
+        yield folder, subfolders, files
+
+
 def find_runs(bench_dir):
     """Every folder below a bench's folder that holds a run, in name order."""
-    runs = {file.parent for name in RUN_FILES for file in Path(bench_dir).rglob(name)}
+    runs = [Path(folder) for folder, _, files in walk(bench_dir)
+            if any(name in files for name in RUN_FILES)]
     return sorted(runs)
 
 
 def spec_folders(config_root):
     """The run's own spec folder first, then those of the faults planted in copies of the project."""
     main = config_root / "spec"
-    others = sorted(path for path in config_root.rglob("spec") if path.is_dir() and path != main)
-    return [main] + [path for path in others if not path.is_relative_to(main)]
+    others = []
+    for folder, subfolders, _ in walk(config_root):
+        if "spec" in subfolders:
+            subfolders.remove("spec")
+            if Path(folder) / "spec" != main:
+                others.append(Path(folder) / "spec")
+    return [main] + sorted(others)
 
 
 def gather(out_root, configs, sim=False):
@@ -116,6 +135,8 @@ def format_table(rows, missing, silent):
         cells = [cell.ljust(width) if column < 2 else cell.rjust(width)
                  for column, (cell, width) in enumerate(zip(line, widths))]
         text.append("  ".join(cells).rstrip())
+    text.append("analysis (s) is ngspice's own clock, which also counts time spent waiting for a "
+                "shared core; time points do not depend on the machine")
     for path, reason in missing:
         text.append(f"missing: {path}: {reason}")
     if silent:

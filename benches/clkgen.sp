@@ -35,11 +35,11 @@ foreach level 1.35 1.9 2.35
   reset
   save v(fa1) v(fb1) v(fa2) v(fb2) v(ba) v(bb) v(vdd)
   tran 20p 3u 0 0.1n
+  rusage all
   let vdd_level = mean(v(vdd))
   let run = run + 1
   wrdata clkgen_{$&run}.txt v(fa1) v(fb1) v(fa2) v(fb2) v(ba) v(bb)
   echo $&run $level 2e-6 $&vdd_level >> clkgen_runs.txt
 end
-rusage all
 .endc
 .end

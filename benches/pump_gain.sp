@@ -26,22 +26,10 @@ xdut fa1 fb1 fa2 fb2 ba bb vout mid vdd 0 pump
 
 * well junctions with the drawn areas and perimeters, as layout/wells.py reads them from
 * Magic's extraction of the pump; deep n-well on vdd
-xpw1 mid vdd pwell_dnw area=435.45 perim=96.82
-xpw2 vout vdd pwell_dnw area=435.45 perim=96.82
+dpw1 mid vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=435.45 pj=96.82
+dpw2 vout vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=435.45 pj=96.82
 xdnw 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1092 perim=184
 
-* the same card as in spice/titrate_rail.spice, where it is defined inside titrate_core
-.subckt pwell_dnw a c area=1 perim=1
-djunction a c pwell_dnw_junction area={area} pj={perim}
-.model pwell_dnw_junction d level=3 tlevc=1 area=1e12
-+ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
-+ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
-+ js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0
-+ ik={2.08e-009/1e-12} ikr=0 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
-+ trs=0 eg=1.17 xti=3.0 tref=30 tcv=0 gap1=0.000473 gap2=1110
-+ ttt1=0 ttt2=0 tm1=0 tm2=0 lm=0 lp=0 wm=0 wp=0 xm=0 xoi=10000 xom=10000 xp=0 xw=0
-.ends pwell_dnw
 cload vout 0 100p
 iload 0 vout {iload}
 

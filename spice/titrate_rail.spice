@@ -12,15 +12,15 @@ xldo vtap trim0 trim1 trim2 trim3 trim4 en_run ib_ldo vclk vclk VDD VDDL VSS ldo
 xclkgen CLK en_run vclk fa1 fb1 fa2 fb2 ba bb VDD VDDL VSS clkgen
 xpump fa1 fb1 fa2 fb2 ba bb VOUT mid VDD VSS pump
 
-* pump wells as drawn: two p-wells of 25 x 20 um in one deep n-well of 60 x 26 um
+* pump wells as drawn: two p-wells of 11.94 x 36.47 um in one deep n-well of 14 x 78 um
 * the deep n-well sits at VDD, above both p-wells (mid and VOUT) and the substrate at
 * all times, so no well junction forward biases when a stage node kicks above 0 V at
 * enable, and the reverse bias keeps the well capacitance on mid and VOUT low
 * the kit's pw2dn card without series resistance: its 900e-12 ohm divided by the area
 * is below what double precision resolves at a few volts, and leaks solver error
-dpw1 mid VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=500 pj=90
-dpw2 VOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=500 pj=90
-xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1560 perim=172
+dpw1 mid VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=435.45 pj=96.82
+dpw2 VOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=435.45 pj=96.82
+xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1092 perim=184
 
 * output sensing
 xlsdiv VREF en_run VOUT vcmp VDDL VSS lsdiv

@@ -42,8 +42,8 @@ bload 0 vout i = 1e-6 * v(mark) * 0.5 * (1 - tanh((v(vout) + 0.1) / 0.025))
 * so that it skips its climb from 0 V; the LDO finds its own level in the operating point
 * and then takes about 6 us to settle, because its pass gate must move about 0.2 V to
 * carry the drivers' current once the clock runs
-.ic v(vout)=-4.317 v(xcore.mid)=-2.159
-+ v(xcore.xpump.ta1)=-2.159 v(xcore.xpump.tb1)=0 v(xcore.xpump.ta2)=-2.159 v(xcore.xpump.tb2)=-4.317
+.ic v(vout)=-4.285 v(xcore.mid)=-2.143
++ v(xcore.xpump.ta1)=-2.143 v(xcore.xpump.tb1)=0 v(xcore.xpump.ta2)=-2.143 v(xcore.xpump.tb2)=-4.285
 
 .control
 set num_threads=1

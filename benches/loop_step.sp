@@ -37,8 +37,8 @@ vmark mark 0 pwl(0 2 {tload} 2 {tload+10n} 20)
 bload 0 vout i = 1e-6 * v(mark) * 0.5 * (1 - tanh((v(vout) + 0.1) / 0.025))
 
 * the pump starts charged as it is with the clock low (see the core bench)
-.ic v(vout)=-2.775 v(xcore.mid)=-1.388
-+ v(xcore.xpump.ta1)=-1.388 v(xcore.xpump.tb1)=0 v(xcore.xpump.ta2)=-1.388 v(xcore.xpump.tb2)=-2.775
+.ic v(vout)=-2.820 v(xcore.mid)=-1.410
++ v(xcore.xpump.ta1)=-1.410 v(xcore.xpump.tb1)=0 v(xcore.xpump.ta2)=-1.410 v(xcore.xpump.tb2)=-2.820
 
 .control
 set num_threads=1

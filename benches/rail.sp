@@ -5,9 +5,9 @@ titrate-rail whole circuit: start-up, calibration and code steps
 
 * code windows from the latest READY over corners and loads; VOUT approaches each
 * code's level with a time constant near 0.9 us, so the 1.5 V steps get 7 us and
-* the 0.8 V steps 6 us to end within a few millivolts
+* the 0.8 V steps 6 us (6.5 us from READY) to end within a few millivolts
 .param tready=25u
-.param tstep15={tready+5.5u} tstep0={tstep15+7u} tstep8={tstep0+7u}
+.param tstep15={tready+6.25u} tstep0={tstep15+7u} tstep8={tstep0+7u}
 * the supply row's run at 10 uA needs calibration and code 8 only, so it holds
 * code 8 from the start and stops once the current after READY has been taken
 .param supply_run={abs(iload - 10u) < 1n ? 1 : 0}

@@ -152,6 +152,82 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - The chain is two inverters per phase instead of four: a 0.42/0.2 and 0.42/0.15 first stage that charges the gates of a 3/0.65 second stage in two fingers, which also drives the long dela and delb wires. The delay is then set by the devices more than by the wires. Extracted gaps are now 2.3 to 5.7 ns at VCLK 1.9 and 2.35 V and 4.3 to 13.9 ns at 1.35 V, and the schematic reads 1.15 to 5.6 ns (``signoff run signoff/core.toml`` and ``signoff sim --schematic``). At 1.35 V the level shifter's slow rise of ya and the drivers' rise-fall asymmetry, not the chain, keep the gap above 5 ns. The cell shrank to 179 x 171 um.
      - Row ``clkgen_gap`` (at least 1 ns), rows ``loadreg`` and ``ripple``.
+   * - R19
+     - At every enable the pump's junctions forward bias, 1.17 V at ss_cold and 0.98 V at ff_hot, at the stage-1 PMOS drains in their n-well at VSS.
+     - serious
+     - Not mended yet. A soft start of VCLK was tried and did not help (doc/failures.md, ldo): the stress testbench shows the peak at the first flying pulses, at VCLK near 1.25 V, where the flying phases switch while the boost phases are still high and the stage-1 PMOS is off, so the top plates kick above VSS with mid still near 0 V. The start of clkgen's phases must be ordered so that no flying phase runs before its boost phase does. Listed in the pending list.
+     - ``stress_junction`` for the record at ss_cold and ff_hot (STRESS_JUNCTION_FIGURES). It takes its 0.5 V limit with the fix.
+   * - R20
+     - off_vddl (52 to 914 nA) left out the logic. sar_ctrl ran in Icarus and drew nothing, while its flip-flops kept clocking with EN low. As kit transistors without a clock gate it drew 1.9 to 3.3 uA from VDDL.
+     - serious
+     - The logic's clock passes through the kit's sky130_fd_sc_hd__dlclkp_1, enabled by EN and pgood, the net that also clears the registers, so no register is clocked while the rail is off. off_state simulates sar_ctrl as its synthesised netlist in kit transistors.
+     - Rows ``off_vref``, ``off_vdd`` and ``off_vddl`` at every corner (OFF_FIGURES). ``sar_bench`` and ``sar_flow`` on the gated logic.
+   * - R21
+     - loop_step started from .ic values, stepped the reference while VOUT still drifted and watched 3.5 us, so it read 1.5% at ss_cold where the start-up rang. After enable and after each trim step VOUT rang near 175 kHz at ss_cold, a 91 mV trim step overshooting by 11 to 12 mV.
+     - serious
+     - The zero resistor is 250 kohm instead of 150 kohm, a zero near 310 kHz, which damps the ring against the pump's reflected load (settling sweep below). loop_step starts from a settled state and steps the load from 2 to 20 uA at code 0, and the core bench's own load step gives code 15. Each is watched for 15 us, with the final value over the last 2 us. VCLK recovers from a 4.3 to 5.3 mV dip with no second lobe above the settled spread, and VOUT's 3.5 to 8.2% is that dip as it appears through the pump (``signoff sim``, before the zero resistor changed). With the Miller capacitor at a quarter the loaded step gets faster, so ``ldo_pm`` alone catches that fault.
+     - Rows ``loop_step_vclk``, ``loop_step_vout``, ``core_step_vclk`` and ``core_step_vout`` at 20% (LOOP_FIGURES), ``drift8`` and ``settle``.
+   * - R22
+     - No bench measured VREF's current, and the README gave it as at most 3.5 uA.
+     - minor
+     - The rail bench prints VREF's current over the last microsecond of each code window. lsdiv stays connected through and after the search, so its load on the pump is the one the trim saw.
+     - Row ``vref_current`` for the record (VREF_FIGURES).
+   * - R23
+     - Magic adds metal4 to metal3 overlap capacitance over capm, which counts part of each MIM twice.
+     - minor
+     - Not removable in Magic: the kit orders capm's plane after metal5, so metal4 over the MIM sees metal3 unshielded. A tech file with that order changed removes it, but leaves the pump below half of Magic's capacitance, which signoff refuses for a project's own netlist. The double count is 835 fF on each 20 pF flying capacitor (4.2%), 40.5 fF on C3 and C4 and 10.1 fF on C7 and C8, so the pump's output resistance and load regulation read about 4% low.
+     - Magic extractions of the pump with the kit's plane order and with capm between metal3 and metal4 (one run each, outside CI).
+   * - R24
+     - The level above gave the wells as two 500 um2 p-wells and a 1,560 um2 deep n-well.
+     - minor
+     - The p-wells on mid and VOUT are 435.45 um2 and 96.82 um each, and the deep n-well is 1,092 um2 and 184 um, from Magic's extraction of the drawn pump (``layout/wells.py``). The level above, pump_gain and pump_char use them on the kit's no-resistor pw2dn card. The figures of this table are from the runs named beside them.
+     - ``python3 layout/wells.py build/layout/pump.gds``.
+   * - R25
+     - The boost phase released the stage-1 PMOS only 0.04 to 0.16 ns before the flying phase fell, and at VCLK 2.35 V after it (-0.15 ns at ss_cold, extracted), and no row looked at that gap.
+     - minor
+     - The vclk shifters take the gap chain's outputs through two more inverters, so each flying edge follows the boost phase's release by a gap-chain delay more, and the boost engages only once the opposite flying phase is off. Extracted release 2.30 to 10.4 ns, engage 5.6 to 18.8 ns, flying gaps 2.81 to 14.3 ns (schematic 1.51, 2.20 and 1.16 ns at worst). clkgen is 205 x 176 um.
+     - Row ``clkgen_gap`` over the flying pairs and each boost phase's release and engage (GAP_FIGURES).
+
+Calibration timing
+------------------
+
+The search's waits were set from ``sweeps/settling.sp`` (``signoff sim sweeps/settling.toml settling``, schematic LDO, ladder, bias and divider, extracted pump and clkgen, the rail deck's tolerances with trtol 1). The deck enables the core at code 8 and trim 16, steps the trim as one search does (+8, -4, +2 and -1 units) and then applies codes 0, 15, 0 and 8. The core is enabled together with the bias there, so its start is up to 0.9 us later than the rail's, where the LDO starts after pgood. Figures are the worst of 2 and 20 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, 150 kohm
+     - ss_cold, 250 kohm
+     - tt, 150 kohm
+     - ff_hot, 150 kohm
+   * - first decision, drift8 within 5 mV from (us after enable)
+     - 13.5
+     - 11.5
+     - 11.0
+     - 10.0
+   * - trim +8: residual within 5 mV after (us)
+     - 2.6 (ring to -5.4 mV at 3.5 us)
+     - 2.9
+     - 3.3
+     - 3.2
+   * - trim -4: residual within 5 mV after (us)
+     - 3.9 (overshoot 11.6 mV)
+     - 2.0 (largest 5.2 mV)
+     - 2.8
+     - 2.8
+   * - trim +2 and -1: residual within 5 mV after (us)
+     - 2.5, 2.0
+     - 2.4, 1.9
+     - 2.3, 1.8
+     - 2.3, 1.8
+   * - VCLK within 10 mV after a code step (us)
+     - 2.1 to 4.2
+     - 2.8 to 3.5
+     - 
+     - 
+
+T_START, from en_run to the first strobe, is 115 cycles, and the later decisions follow their strobes by 36, 33, 27 and 23 cycles, one cycle more than the settling above with margin, so READY comes 236 cycles after pgood instead of 302. At tt and ff_hot with 350 kohm every step was slower than with 150 kohm, and VCLK's large steps slow with a larger zero resistor at every corner, so 250 kohm is the compromise. VOUT approaches a new code with a time constant of about 0.9 us, set by the pump's two stages and its 100 pF load, so a 1.5 V code step needs about 6 us to come within 5 mV. The rail bench's code windows are 7 us for the 1.5 V steps and 6 us for the 0.8 V steps.
 
 Solver accuracy
 ---------------

@@ -4,14 +4,13 @@ Usage: python3 layout/wells.py build/layout/pump.gds [--run DIR]
 """
 
 import argparse
-import shlex
 import sys
 import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from titrate.matching import LayoutError, extract  # noqa: E402
+from titrate.matching import LayoutError, ext_records, extract  # noqa: E402
 
 # the kit's first two resistance classes are (pwell,isosub)/well and (dnwell)/dwell,
 # and a node line gives an area and a perimeter for each class in that order
@@ -21,21 +20,10 @@ KIT_CLASSES = ["4400000", "2200000"]
 
 def read_wells(path):
     """{(kind, node): (area in um2, perimeter in um)} for every node with p-well or deep n-well."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LayoutError(f"cannot read {path}: {error}") from error
-
     scale = None
     style = None
     wells = {}
-    for number, line in enumerate(lines, 1):
-        try:
-            fields = shlex.split(line)
-        except ValueError as error:
-            raise LayoutError(f"{path}:{number}: {error}") from error
-        if not fields:
-            continue
+    for number, fields in ext_records(path):
         if fields[0] == "style":
             style = fields[1] if len(fields) > 1 else ""
         elif fields[0] == "scale":

@@ -22,6 +22,22 @@ class LayoutError(ValueError):
     """A layout or extraction that cannot give the matching figure."""
 
 
+def ext_records(path):
+    """(line number, fields) of every non-empty line of a Magic extraction."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LayoutError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(lines, 1):
+        try:
+            fields = shlex.split(line)
+        except ValueError as error:
+            raise LayoutError(f"{path}:{number}: {error}") from error
+        if fields:
+            yield number, fields
+
+
 def read_units(path, nets=FLYING, models=MIM_MODELS):
     """Centres (um), sizes (um) and bottom-plate nets of the MIM units in a flat Magic extraction.
 
@@ -32,19 +48,7 @@ def read_units(path, nets=FLYING, models=MIM_MODELS):
     scale = None
     style = None
     centres, sizes, owners = [], [], []
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LayoutError(f"cannot read {path}: {error}") from error
-
-    for number, line in enumerate(lines, 1):
-        try:
-            fields = shlex.split(line)
-        except ValueError as error:
-            raise LayoutError(f"{path}:{number}: {error}") from error
-        if not fields:
-            continue
+    for number, fields in ext_records(path):
         keyword = fields[0]
 
         if keyword == "style":

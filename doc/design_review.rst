@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A code step from 15 to 0 leaves about 540 pC on VCLK that the drivers alone drain in 3 to 8 us.
      - serious
      - The LDO sinks at least 0.5 mA from VCLK (class AB). Downward steps are budgeted by slew.
-     - The rail bench steps 15 to 0 and then 0 to 8, each with a 7 us window. Row ``function`` at every corner and both loads.
+     - The rail bench steps 15 to 0 and then 0 to 8, with windows of 7 and 6 us. Row ``function`` at every corner and both loads.
    * - D5
      - With EN high and VDD ramping, the timed search runs on a dead rail and freezes at trim 31.
      - serious
@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - D7
      - The search's one-sided residual and the VREF drop add to 55 mV at code 8 with the comparator at its offset limit.
      - serious
-     - lsdiv's zero is placed at -3.56 V, half a trim step past -3.55 V. VREF current is 3.5 uA.
+     - lsdiv's zero is placed at -3.56 V, half a trim step past -3.55 V. VREF's current is measured by the rail bench (R22).
      - Rows ``error8`` and ``error8_mismatch``.
    * - D8
      - At ss_cold the output is still moving at the first strobe, so the MSB is decided early.
@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R8
      - The isolated p-well junctions used diode_pw2nd_05v5 with its series resistance forced to zero, and the deep n-well to substrate junction was missing.
      - serious
-     - The wells are in the level above beside the pump: diode_pw2dn for each p-well (500 um2, 90 um) and diode_ps2dn for the deep n-well (1560 um2, 172 um), which sits at VDD. The kit's diode_pw2dn card leaks about 0.1 mA of solver error through its 900e-12 ohm series resistance, so a project copy of the card with rs = 0 stands in for it. Listed in the pending list as a departure from the kit's card.
+     - The wells are in the level above beside the pump: the kit's pw2dn junction for each p-well and diode_ps2dn for the deep n-well, which sits at VDD, with the drawn areas (R24). The kit's diode_pw2dn card in the combined models leaks about 0.1 mA of solver error through its 900e-12 ohm series resistance, so the kit's own no-resistor card from its ngspice parasitics is used, with its capacitance multipliers taken from the combined models' corner value.
      - ``pump_char`` (gain 0.964, 0.968 and 0.959 at VCLK 1.9 V and 20 uA), ``stress`` junction figures, and the rail at ff_hot.
    * - R9
      - With EN low the ladder and lsdiv drew about 2.3 uA from VREF.
@@ -115,8 +115,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R11
      - At ss_cold VOUT rang near 155 kHz with a damping ratio of about 0.2, and the bias current fell to 0.69 uA.
      - serious
-     - A 150 kohm zero resistor in series with the Miller capacitor, and ib_ldo from VREF across a 1.2 Mohm resistor (0.93 to 1.07 uA). ``ldo_loop`` gives 78.6 to 92.7 degrees, and ``loop_step`` an overshoot of 3.3% or less on VCLK and 1.7% or less on VOUT at every corner. With the zero resistor alone, VOUT at ss_cold still rang near 140 kHz after start-up at code 8 and moved 10 to 12 mV before the first decision. With the ladder's taps 31 mV lower (R4) it moves 0.26 mV or less (``signoff run``). Why the lower taps removed the ring was not traced.
-     - Rows ``ldo_pm``, ``loop_step_vclk``, ``loop_step_vout``, ``drift8`` and ``settle``. Fault ``ldo_miller_quarter``.
+     - A 150 kohm zero resistor in series with the Miller capacitor (250 kohm since R21), and ib_ldo from VREF across a 1.2 Mohm resistor (0.93 to 1.07 uA). ``ldo_loop`` gives 78.6 to 92.7 degrees, and ``loop_step`` an overshoot of 3.3% or less on VCLK and 1.7% or less on VOUT at every corner. With the zero resistor alone, VOUT at ss_cold still rang near 140 kHz after start-up at code 8 and moved 10 to 12 mV before the first decision. With the ladder's taps 31 mV lower (R4) it moves 0.26 mV or less (``signoff run``). Why the lower taps removed the ring was not traced.
+     - Rows ``ldo_pm``, ``loop_step_vclk``, ``loop_step_vout``, ``core_step_vclk``, ``core_step_vout``, ``drift8`` and ``settle``. Fault ``ldo_miller_quarter``.
    * - R12
      - The leaf schematics have no wires.
      - serious (for a product)
@@ -406,6 +406,54 @@ The core deck runs at reltol 5e-4. The rail deck on the extracted cells at relto
 
 The 3e-3 column comes from the clean-clone CI run, the others from single runs beside it, so their CPU times are not strictly comparable. At ff_hot, 3e-3 moved code 15 by 4.8 mV against 1e-3, past the 2 mV bound, while 2e-3 stayed within 0.3 mV of 1e-3 and, at tt, within 0.2 mV of 1e-4 on every error. The rail deck runs at 2e-3. Its start-up figure at tt and 20 uA reads 2.1 us later than at 1e-3 and 1e-4, because VOUT's approach to the 50 mV band after READY is slow there, so the start-up row is judged with about 2 us of solver uncertainty (worst 36.3 us against 40 us).
 
+
+The core deck that starts from the pump's charged state and steps the load at 6.5 us was run against a copy at reltol 1e-4 (``make accuracy``, core part, ``signoff sim``), on the circuit before clkgen's ordered boost phases, the 250 kohm zero resistor and the ladder's shorter step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (core, code 15)
+     - tt, 5e-4
+     - tt, 1e-4
+     - ff_hot, 5e-4
+     - ff_hot, 1e-4
+   * - VOUT at 2 uA (V)
+     - -4.31786
+     - -4.31784
+     - -4.31525
+     - -4.31517
+   * - VOUT at 20 uA (V)
+     - -4.23758
+     - -4.23750
+     - -4.22515
+     - -4.22509
+   * - load regulation (mV)
+     - 80.28
+     - 80.34
+     - 90.09
+     - 90.08
+   * - ripple (mV)
+     - 7.988
+     - 7.981
+     - 8.068
+     - 8.077
+   * - drift over the ripple span (mV)
+     - 0.387
+     - 0.382
+     - 0.335
+     - 0.344
+   * - overshoot of VCLK and VOUT (%)
+     - 0.50, 5.37
+     - 0.43, 5.32
+     - 0.67, 3.54
+     - 0.40, 3.55
+   * - time points
+     - 71,164
+     - 140,585
+     - 67,669
+     - 129,929
+
+The means agree within 0.08 mV and the ripple within 0.1%, so reltol 5e-4 stands for the core deck. The same study on the rail deck with its new calibration timing and windows, and on the core with the latest clkgen and LDO, has not been run and is listed in the pending list.
 
 Crossings
 ---------

@@ -29,7 +29,7 @@ The output comes from a two-stage cross-coupled negative charge pump whose clock
 | EN | input | VDDL logic | low holds the rail off and clears the search at once |
 | CODE[3:0] | input | VDDL logic | VOUT = -(2.75 V + 0.1 V x CODE) |
 | VOUT | output | -2.75 to -4.25 V | 2 to 20 uA and 100 pF outside the macro |
-| READY | output | VDDL logic | high once the search is done, 302 clock cycles after pgood |
+| READY | output | VDDL logic | high once the search is done, 236 clock cycles after pgood |
 | TRIM[4:0] | output | VDDL logic | trim code, for test |
 
 ## Results
@@ -92,7 +92,7 @@ The routed block is 61.6 x 61.6 um with 161 logic cells. The rows of the model a
 | Folder | Contents |
 |---|---|
 | cells/ | the seven leaf cells as xschem schematics |
-| layout/ | `cells.tcl`, which draws pump and clkgen with Magic's device generators for the kit, the configuration of their extraction, and `png.py`, which renders the layout pictures in doc/ |
+| layout/ | `cells.tcl`, which draws pump and clkgen with Magic's device generators for the kit, the configuration of their extraction, `png.py`, which renders the layout pictures in doc/, and `wells.py`, which reads the pump's well areas and perimeters from its extraction |
 | spice/ | the level above (`titrate_rail.spice`: the core of ladder, LDO, drivers, pump and divider with the pump's well junctions, and the whole rail) and the d_cosim wrapper of the logic |
 | rtl/ | `sar_ctrl.sv` and its Yosys script |
 | flow/ | configuration, constraints and post-tree step of sar_ctrl in the stock OpenROAD flow on sky130hd, run by `titrate/sar_flow.py` |
@@ -101,7 +101,7 @@ The routed block is 61.6 x 61.6 um with 161 logic cells. The rows of the model a
 | titrate/ | waveform measurements and plots used by the benches |
 | tools/ | netlist writer for the synthesised logic, and the merge of each extracted transistor's fingers into one device |
 | signoff/ | the sign-off configurations (`rail.toml` for the rail, `core.toml` for the drawn pump and clkgen), the locked limits and the pending list |
-| sweeps/ | configurations of the runs made once outside CI: crossings and solver accuracy |
+| sweeps/ | configurations of the runs made once outside CI: crossings, solver accuracy and the core's settling, from which the search's waits were set |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
 | doc/ | design review, design failures, plots |
 

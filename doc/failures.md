@@ -14,6 +14,9 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - With EN low the input stage kept switching at 10 MHz, and the off-state current from VDDL at ff_hot was 2.48 uA for the whole rail (off_state testbench). The clk inverter charged the non-overlap latch's gates every cycle. Fix: the input stage is a NAND of clk and en, which cut the figure to 1.51 uA.
 
 - Magic extracts each finger of the drivers as its own transistor, 370 devices where the schematic has 110, and the clkgen testbench took 260 s instead of 86 s at tt. Fix: the extracted netlists are simulated with each transistor's fingers merged back into one device of the summed width and diffusion, with nf set (tools/merge_fingers.py). The clkgen testbench then took 78 s and gave the same gaps to 1 ps (13.105 against 13.106 ns at VCLK 2.35 V).
+- The boost phases released the stage-1 PMOS after the flying phase had started to fall at VCLK 2.35 V (-0.15 ns at ss_cold, extracted), because za and ya both left phia's fall and raced through three VDD gates against the driver taper. Fix: the vclk shifters take the gap chain's output through two more inverters.
+- Driving the shifters from dela and a fast inverter of it gave only 0.87 ns of release at ff_hot and 2.35 V (schematic), the chain's own delay. Fix: a second 0.42/0.3 into 3/0.65 stage.
+- A copy of the gap chain shortened the flying gaps to 0.88 ns at ff_hot and 2.35 V (schematic), because its strong rising edge replaced the NOR's weak pull-up on Mlsn1. A 2/1.5 pull-up on latea restored the schematic but lengthened the extracted gaps by 0.7 to 2.7 ns, because it drove the long latea wire. Fix: the strong 3/0.65 stage stays on the wire, and the skew sits on the short slowa node (0.42/0.3 pull-up, 0.42/0.8 pull-down).
 
 ## comparator
 
@@ -59,7 +62,7 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - A first start-point guess for the output assumed a gain of 0.94 and was 140 mV off, against an output time constant of about 0.6 us. Fix: -1.98 VCLK + 4.9 kohm x I.
 - The stage-2 boost capacitors were driven by VDD-swing phases referenced to ground, so they saw VDD plus the depth of mid (5.5 to 5.8 V at VDD 3.6 V), and the gates swung 0.94 VDD below mid, up to 5.75 V from their n-well at VSS. Fix: they are driven from the stage-1 boost gates, sized 11/11 um for a swing of 0.64 to 0.72 VDD, and the stage-2 PMOS switches are 60 um wide to make up for it (stress testbench, schematic).
 - The first drawn pump read a voltage gain of 0.940 at tt and 0.933 at ff_hot (extracted, pump_gain), against 0.964 and 0.959 on the schematic. Every row of the capacitor array was crossed by eight full-width m5 buses over the other nets' plates, and the top-plate spines ran side by side, so each top plate coupled 266 to 280 fF into nets of the opposite phase (99 fF from ta1 to tb1). Fix: the array rows are grouped by phase, each bus runs only to its own spine, and a VSS track separates the two stages' top-plate spines. The coupling to the opposite phase is now 13 to 17 fF a plate, and the gain reads 0.961, 0.965 and 0.955 at tt, ss_cold and ff_hot with the dummy ring around the array.
-- The kit's diode_pw2dn card carries a series resistance of 900e-12 ohm divided by the area, below what double precision resolves at a well potential of a few volts, so each well leaked about 0.1 mA of solver error and VOUT at 2 uA moved from -3.75 V to -3.44 V in pump_char. Fix: the project card pwell_dnw, the kit's card with rs = 0, with the same capacitance and current at 0 V.
+- The kit's diode_pw2dn card carries a series resistance of 900e-12 ohm divided by the area, below what double precision resolves at a well potential of a few volts, so each well leaked about 0.1 mA of solver error and VOUT at 2 uA moved from -3.75 V to -3.44 V in pump_char. Fix: the project card pwell_dnw, the kit's card with rs = 0, with the same capacitance and current at 0 V. The kit's own no-resistor card, sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor from its ngspice parasitics, now stands in its place, with its capacitance multipliers taken from the combined models' corner value, which gives the same capacitance and leakage at the three corners.
 
 ## lsdiv
 
@@ -83,9 +86,17 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - With the extracted pump and drivers, the rail testbench at reltol 3e-3 read code 15 at ff_hot and 20 uA as -32.5 mV, where reltol 1e-3 read -37.3 mV, and its code-15 window drifted 6.6 mV in its last microsecond against 0.9 mV. Fix: the rail deck runs at reltol 2e-3, within 0.3 mV of 1e-3 there and within 0.2 mV of 1e-4 at tt, at about 1.3 times the CPU time of 3e-3.
 - Three more solver settings were tried on the extracted rail at tt and 20 uA against the deck at reltol 2e-3 (2,494 s of CPU when run alone, 166,198 time points, 739,118 iterations). `set xtrtol=2` cut the time points to 103,577 but moved code 15 from -24.5 to -27.4 mV, past the 2 mV bound. vntol = 1e-5 (714,458 iterations) and abstol = 1e-9 (735,128) kept the time points and saved nothing measurable. None is used.
 - The drawn clkgen's non-overlap gaps were 10.1 to 29.0 ns, three times the schematic's, because the wires of the logic row loaded the four 0.42/1.3 delay inverters of each phase. A chain with its delay in long-L devices stayed 2 ns above the schematic and reached 7.9 ns at ss_cold and VCLK 1.9 V, and a 1.5/1.3 second stage coupled phian's fall onto dela and pulled it to -0.22 V. Fix: two inverters per phase, a weak 0.42/0.2 and 0.42/0.15 stage into a 3/0.65 stage in two fingers, so the extracted gap sits about 1.2 ns above the schematic (2.3 to 5.7 ns at VCLK 1.9 and 2.35 V). The fastest chain left the schematic at 0.69 ns at ff_hot and 2.35 V, so the chain keeps enough delay for the schematic to read 1.15 ns there.
+- With the first strobe 100 cycles after en_run and steps of 32, 26, 22 and 18 cycles, the rail at ss_cold and 20 uA read drift8 36.1 mV and code 0 errors of 52.8 and 54.6 mV, because VOUT still rang after start-up and 18 cycles after the bit-1 decision is shorter than VOUT's settling, so the trim ended at 16 instead of 17. Fix: the waits were set from the settling sweep (115 cycles, then 36, 33, 27 and 23).
+- With 5 us code windows after READY the rail's settle row read 14 to 24 mV, because VOUT approaches each code with a time constant near 0.9 us. The settling sweep had read those steps as settled within 10 mV in 4.4 us, but it took the final level from the window's own last microsecond, which was still moving. Fix: windows of 6.5, 7, 7 and 6 us.
+- The core bench's old ripple span started 4 us after the load step, while VOUT still moved 1.5 mV in its first microsecond, so ripple read 8.99 mV against 7.56 mV settled (tt). Fix: the span starts 5 us after the step.
+- A core start with .ic on VOUT and VCLK read VCLK at 1.99 V in the first 0.5 us, and with .ic on VOUT and mid only the flying capacitors started from the operating point's charge and kicked VOUT to -4.55 V. Fix: .ic on VOUT, mid and the four top plates as they are with the clock low, and VCLK left to the operating point.
 
 ## sar_ctrl flow
 
 - The stock flow takes ABC's clock period from the SDC's -period in picoseconds, so the kit's 100 ns would reach ABC as 100 ps. Fix: ABC_CLOCK_PERIOD_IN_PS = 100000 in flow/config.mk.
 - The platform's half-adder map gave 145 cells for the search logic. Fix: an empty ADDER_MAP_FILE, 138 cells.
 - The detailed router skips the LEF58_ENCLOSURE rules on mcon and via (DRT-0349), so its count of zero violations does not cover them. Fix: the flow's own KLayout DRC runs too, and its count is added to the violations figure.
+
+## sar_ctrl
+
+- With the clock gated by EN and pgood, the RTL view of the self-checking testbench read every output as unknown. en and pgood started at 0 from time 0, so the RTL's asynchronous clear saw no falling edge, and the closed gate let no clock edge through either. The netlist was not affected, because the kit's flip-flops clear on the level. Fix: the testbench holds en and pgood unknown until its first case drives them low, and checks from that case on.

@@ -1,6 +1,6 @@
 titrate-rail core: load regulation, ripple and loop step at code 15, trim 16
 .include $ROOT/spice/titrate_rail.spice
-.param tload=6.5u tend=21.5u
+.param tload=8.5u tend=23.5u
 .csparam tload={tload}
 .csparam tend={tend}
 
@@ -40,7 +40,7 @@ bload 0 vout i = 1e-6 * v(mark) * 0.5 * (1 - tanh((v(vout) + 0.1) / 0.025))
 
 * the pump starts charged as it is with the clock low, stage 1 at mid and stage 2 at VOUT,
 * so that it skips its climb from 0 V; the LDO finds its own level in the operating point
-* and then takes about 6 us to settle, because its pass gate must move about 0.2 V to
+* and then takes 6 to 8 us to settle, because its pass gate must move about 0.2 V to
 * carry the drivers' current once the clock runs
 .ic v(vout)=-4.285 v(xcore.mid)=-2.143
 + v(xcore.xpump.ta1)=-2.143 v(xcore.xpump.tb1)=0 v(xcore.xpump.ta2)=-2.143 v(xcore.xpump.tb2)=-4.285

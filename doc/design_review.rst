@@ -156,22 +156,22 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At every enable the pump's junctions forward bias, 1.17 V at ss_cold and 0.98 V at ff_hot, at the stage-1 PMOS drains in their n-well at VSS.
      - serious
      - Not mended yet. A soft start of VCLK was tried and did not help (doc/failures.md, ldo): the stress testbench shows the peak at the first flying pulses, at VCLK near 1.25 V, where the flying phases switch while the boost phases are still high and the stage-1 PMOS is off, so the top plates kick above VSS with mid still near 0 V. The start of clkgen's phases must be ordered so that no flying phase runs before its boost phase does. Listed in the pending list.
-     - ``stress_junction`` for the record at ss_cold and ff_hot (STRESS_JUNCTION_FIGURES). It takes its 0.5 V limit with the fix.
+     - ``stress_junction`` for the record at ss_cold and ff_hot (1.17 V at ss_cold and 0.95 V at ff_hot in the clean-clone CI run, extracted pump and clkgen). It takes its 0.5 V limit with the fix.
    * - R20
      - off_vddl (52 to 914 nA) left out the logic. sar_ctrl ran in Icarus and drew nothing, while its flip-flops kept clocking with EN low. As kit transistors without a clock gate it drew 1.9 to 3.3 uA from VDDL.
      - serious
      - The logic's clock passes through the kit's sky130_fd_sc_hd__dlclkp_1, enabled by EN and pgood, the net that also clears the registers, so no register is clocked while the rail is off. off_state simulates sar_ctrl as its synthesised netlist in kit transistors.
-     - Rows ``off_vref``, ``off_vdd`` and ``off_vddl`` at every corner (OFF_FIGURES). ``sar_bench`` and ``sar_flow`` on the gated logic.
+     - Rows ``off_vref``, ``off_vdd`` and ``off_vddl`` at every corner (clean-clone CI run: off_vddl 77, 69 and 876 nA at tt, ss_cold and ff_hot, of which the logic draws about 70, 63 and 227 nA in single runs with an ammeter in its VDDL lead). ``sar_bench`` and ``sar_flow`` on the gated logic.
    * - R21
      - loop_step started from .ic values, stepped the reference while VOUT still drifted and watched 3.5 us, so it read 1.5% at ss_cold where the start-up rang. After enable and after each trim step VOUT rang near 175 kHz at ss_cold, a 91 mV trim step overshooting by 11 to 12 mV.
      - serious
-     - The zero resistor is 250 kohm instead of 150 kohm, a zero near 310 kHz, which damps the ring against the pump's reflected load (settling sweep below). loop_step starts from a settled state and steps the load from 2 to 20 uA at code 0, and the core bench's own load step gives code 15. Each is watched for 15 us, with the final value over the last 2 us. VCLK recovers from a 4.3 to 5.3 mV dip with no second lobe above the settled spread, and VOUT's 3.5 to 8.2% is that dip as it appears through the pump (``signoff sim``, before the zero resistor changed). With the Miller capacitor at a quarter the loaded step gets faster, so ``ldo_pm`` alone catches that fault.
-     - Rows ``loop_step_vclk``, ``loop_step_vout``, ``core_step_vclk`` and ``core_step_vout`` at 20% (LOOP_FIGURES), ``drift8`` and ``settle``.
+     - The zero resistor is 250 kohm instead of 150 kohm, a zero near 310 kHz, which damps the ring against the pump's reflected load (settling sweep below). loop_step starts from a settled state and steps the load from 2 to 20 uA at code 0, and the core bench's own load step gives code 15. Each is watched for 15 us, with the final value over the last 2 us. In the clean-clone CI run VCLK recovers from a dip of about 4 mV with at most 2.0% past its final value, and VOUT overshoots by 3.5 to 7.6%, which is that dip as it appears through the pump. The VOUT ring has a period of 4.5 to 5.3 us and a damping ratio of 0.66 to 0.73 on this small step. With the Miller capacitor at a quarter the loaded step gets faster, so ``ldo_pm`` alone catches that fault.
+     - Rows ``loop_step_vclk``, ``loop_step_vout``, ``core_step_vclk`` and ``core_step_vout`` at 20% (clean-clone CI run: VCLK 0.2 to 2.0%, VOUT 3.5 to 7.6%), ``drift8`` and ``settle``.
    * - R22
      - No bench measured VREF's current, and the README gave it as at most 3.5 uA.
      - minor
      - The rail bench prints VREF's current over the last microsecond of each code window. lsdiv stays connected through and after the search, so its load on the pump is the one the trim saw.
-     - Row ``vref_current`` for the record (VREF_FIGURES).
+     - Row ``vref_current`` for the record (clean-clone CI run: 3.65 uA at tt, 3.34 uA at ss_cold and 4.01 uA at ff_hot, each at code 15).
    * - R23
      - Magic adds metal4 to metal3 overlap capacitance over capm, which counts part of each MIM twice.
      - minor
@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The boost phase released the stage-1 PMOS only 0.04 to 0.16 ns before the flying phase fell, and at VCLK 2.35 V after it (-0.15 ns at ss_cold, extracted), and no row looked at that gap.
      - minor
      - The vclk shifters take the gap chain's outputs through two more inverters, so each flying edge follows the boost phase's release by a gap-chain delay more, and the boost engages only once the opposite flying phase is off. Extracted release 2.30 to 10.4 ns, engage 5.6 to 18.8 ns, flying gaps 2.81 to 14.3 ns (schematic 1.51, 2.20 and 1.16 ns at worst). clkgen is 205 x 176 um.
-     - Row ``clkgen_gap`` over the flying pairs and each boost phase's release and engage (GAP_FIGURES).
+     - Row ``clkgen_gap`` over the flying pairs and each boost phase's release and engage (clean-clone CI run: 2.30 ns at worst, ff_hot and VCLK 2.35 V).
 
 Calibration timing
 ------------------
@@ -511,6 +511,38 @@ Each block's shortest testbench was run once by ``make crossings`` (schematic) a
 Run time
 --------
 
-The rail bench runs 64 us, and its supply run at 10 uA stops at 40 us with code 8 held throughout. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs. Because of the XSPICE devices ngspice forces trtol to 1. One rail run alone at tt and 20 uA (extracted pump and clkgen, reltol 2e-3, ``signoff sim``) took 2,494 s of CPU on this machine: 166,198 time points, of which 50,130 were rejected on truncation error, 739,118 Newton iterations and 1,882 s of device evaluation for about 580 transistors. The time points fall evenly over the run at about 185 a clock cycle, in bursts of about 45 after each clock edge and each non-overlap edge, where the drivers and the pump switch. The locked rows need six such runs (two loads at three corners), about 15,000 s before any other bench, so the 90-minute budget is out of reach while the whole rail runs as transistors. The solver settings tried against it are in doc/failures.md.
+The rail bench enables at 1 us, reaches READY 23.75 us later at every corner and applies codes 15, 0 and 8 at 31.25, 38.25 and 45.25 us, ending at 51.25 us. Its supply run at 10 uA holds code 8 and stops at 28 us. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs, so ngspice forces trtol to 1.
 
-In ``.ci/run`` on a clean clone on an 8-core machine the two sign-off runs took 4,990 s, and ``.ci/run`` printed 30,505 s (508 min) of CPU. The seven rail runs took 1,818 s (the supply run) and 2,734 to 3,328 s each by ngspice's own clock, with the core runs near 1,450 s. On a 2-core machine the same CI would take about half its CPU time in wall time, past the 120-minute limit. The budget stays in the pending list with its three attempts.
+``.ci/run`` prints each bench's time points, summed over its runs, from ngspice's own account. In the clean-clone CI run of d8062c2 (8 cores, 12,422 s of CPU, 2,230 s for the two sign-off runs) they were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - runs
+     - time points
+   * - rail
+     - 7
+     - 924,604 (tt and 20 uA: 140,554, against 152,030 before)
+   * - comp_offset
+     - 93
+     - 1,119,773
+   * - core
+     - 3
+     - 290,871 (tt: 96,994, against 109,028 before)
+   * - clkgen (rail and core)
+     - 6
+     - 565,208
+   * - loop_step
+     - 3
+     - 256,442
+   * - stress, and its fault
+     - 4
+     - 251,282
+   * - all
+     - 134
+     - 3,526,777
+
+The rail run's budget of 110,000 time points and the core run's of 75,000 are not met and stand in the pending list. The rail run takes about 2,700 time points a microsecond. The calibration now ends at 236 cycles after pgood instead of 302, and its code windows are 6 to 7 us instead of 8, because VOUT approaches each code with a time constant near 0.9 us. A rail run with the earlier clkgen and 5 us windows took 2,350 time points a microsecond at tt and 20 uA, against 2,740 here, so clkgen's ordered boost phases (R25) cost about 15%. The core bench steps its load at 8.5 us because VCLK, released from the operating point with the 250 kohm zero resistor, needs about 8 us at ss_cold.
+
+Earlier runs: one rail run alone at tt and 20 uA with the 64 us deck (extracted pump and clkgen, reltol 2e-3) took 166,198 time points, of which 50,130 were rejected on truncation error, and 739,118 Newton iterations. The time points fall evenly over the run in bursts of about 45 after each clock edge and each non-overlap edge, where the drivers and the pump switch. The solver settings tried against it are in doc/failures.md.

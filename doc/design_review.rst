@@ -161,17 +161,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - off_vddl (52 to 914 nA) left out the logic. sar_ctrl ran in Icarus and drew nothing, while its flip-flops kept clocking with EN low. As kit transistors without a clock gate it drew 1.9 to 3.3 uA from VDDL.
      - serious
      - The logic's clock passes through the kit's sky130_fd_sc_hd__dlclkp_1, enabled by EN and pgood, the net that also clears the registers, so no register is clocked while the rail is off. off_state simulates sar_ctrl as its synthesised netlist in kit transistors.
-     - Rows ``off_vref``, ``off_vdd`` and ``off_vddl`` at every corner (clean-clone CI run: off_vddl 77, 69 and 876 nA at tt, ss_cold and ff_hot, of which the logic draws about 70, 63 and 227 nA in single runs with an ammeter in its VDDL lead). ``sar_bench`` and ``sar_flow`` on the gated logic.
+     - Rows ``off_vref``, ``off_vdd`` and ``off_vddl`` at every corner (clean-clone CI run, extracted pump and clkgen: off_vddl 77, 69 and 876 nA at tt, ss_cold and ff_hot, of which the logic draws about 70, 63 and 227 nA in single runs with an ammeter in its VDDL lead). ``sar_bench`` and ``sar_flow`` on the gated logic.
    * - R21
      - loop_step started from .ic values, stepped the reference while VOUT still drifted and watched 3.5 us, so it read 1.5% at ss_cold where the start-up rang. After enable and after each trim step VOUT rang near 175 kHz at ss_cold, a 91 mV trim step overshooting by 11 to 12 mV.
      - serious
-     - The zero resistor is 250 kohm instead of 150 kohm, a zero near 310 kHz, which damps the ring against the pump's reflected load (settling sweep below). loop_step starts from a settled state and steps the load from 2 to 20 uA at code 0, and the core bench's own load step gives code 15. Each is watched for 15 us, with the final value over the last 2 us. In the clean-clone CI run VCLK recovers from a dip of about 4 mV with at most 2.0% past its final value, and VOUT overshoots by 3.5 to 7.6%, which is that dip as it appears through the pump. The VOUT ring has a period of 4.5 to 5.3 us and a damping ratio of 0.66 to 0.73 on this small step. With the Miller capacitor at a quarter the loaded step gets faster, so ``ldo_pm`` alone catches that fault.
-     - Rows ``loop_step_vclk``, ``loop_step_vout``, ``core_step_vclk`` and ``core_step_vout`` at 20% (clean-clone CI run: VCLK 0.2 to 2.0%, VOUT 3.5 to 7.6%), ``drift8`` and ``settle``.
+     - The zero resistor is 250 kohm instead of 150 kohm, a zero near 310 kHz, which damps the ring against the pump's reflected load (settling sweep below). loop_step starts from a settled state and steps the load from 2 to 20 uA at code 0, and the core bench's own load step gives code 15. Each is watched for 15 us, with the final value over the last 2 us. In the clean-clone CI run (extracted pump and clkgen, the LDO a schematic) VCLK recovers from a dip of about 4 mV with at most 2.0% past its final value, and VOUT overshoots by 3.5 to 7.6%, which is that dip as it appears through the pump. The VOUT ring has a period of 4.5 to 5.3 us and a damping ratio of 0.66 to 0.73 on this small step. With the Miller capacitor at a quarter the loaded step gets faster, so ``ldo_pm`` alone catches that fault.
+     - Rows ``loop_step_vclk``, ``loop_step_vout``, ``core_step_vclk`` and ``core_step_vout`` at 20% (clean-clone CI run, extracted pump and clkgen: VCLK 0.2 to 2.0%, VOUT 3.5 to 7.6%), ``drift8`` and ``settle``.
    * - R22
      - No bench measured VREF's current, and the README gave it as at most 3.5 uA.
      - minor
      - The rail bench prints VREF's current over the last microsecond of each code window. lsdiv stays connected through and after the search, so its load on the pump is the one the trim saw.
-     - Row ``vref_current`` for the record (clean-clone CI run: 3.65 uA at tt, 3.34 uA at ss_cold and 4.01 uA at ff_hot, each at code 15).
+     - Row ``vref_current`` for the record (clean-clone CI run, extracted pump and clkgen: 3.65 uA at tt, 3.34 uA at ss_cold and 4.01 uA at ff_hot, each at code 15).
    * - R23
      - Magic adds metal4 to metal3 overlap capacitance over capm, which counts part of each MIM twice.
      - minor
@@ -186,7 +186,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The boost phase released the stage-1 PMOS only 0.04 to 0.16 ns before the flying phase fell, and at VCLK 2.35 V after it (-0.15 ns at ss_cold, extracted), and no row looked at that gap.
      - minor
      - The vclk shifters take the gap chain's outputs through two more inverters, so each flying edge follows the boost phase's release by a gap-chain delay more, and the boost engages only once the opposite flying phase is off. Extracted release 2.30 to 10.4 ns, engage 5.6 to 18.8 ns, flying gaps 2.81 to 14.3 ns (schematic 1.51, 2.20 and 1.16 ns at worst). clkgen is 205 x 176 um.
-     - Row ``clkgen_gap`` over the flying pairs and each boost phase's release and engage (clean-clone CI run: 2.30 ns at worst, ff_hot and VCLK 2.35 V).
+     - Row ``clkgen_gap`` over the flying pairs and each boost phase's release and engage (clean-clone CI run, extracted clkgen and pump: 2.30 ns at worst, ff_hot and VCLK 2.35 V).
 
 Calibration timing
 ------------------

@@ -41,7 +41,7 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The loop-step testbench's per-period means of VCLK scattered by 20 mV at ff_hot at reltol 1e-2. Fix: reltol 5e-3, an 8% step of the reference and means over two clock periods.
 - At t = 0 the class-AB sink is on with no load, so VCLK sagged about 100 mV and VOUT took 3 us to recover in the loop-step testbench. Fix: VOUT starts from an initial condition near its level, and the step comes at 3.5 us.
 - The merged resistor strings were first sized with two heads a joint. The kit's res_high_po model has one head a device of about 300 ohm at w = 1, so each joint adds 1.17 um of L. VCLK at trim 16 is now within 0.1 mV of the unit strings at the three corners.
-- A soft start of VCLK, a 1 uA ramp on 4 pF as a second input beside vtap on the reference side of the input pair, left the pump's largest junction forward bias at 1.16 V (ss_cold) and 0.93 V (ff_hot) in the stress testbench. The LDO's pass gate sat at VDD until the ramp was 0.45 V, then VCLK caught up at about 1 V/us, and the forward bias came from clkgen's first flying pulses at VCLK near 1.25 V, which ran while the boost phases were still high and the stage-1 PMOS off. Not kept. The junctions need the start of clkgen's phases to be ordered, not a slower VCLK.
+- A soft start of VCLK, a 1 uA ramp on 4 pF as a second input beside vtap on the reference side of the input pair, left the pump's largest junction forward bias at 1.16 V (ss_cold) and 0.93 V (ff_hot) in the stress testbench (signoff sim, schematic LDO, extracted pump and clkgen). The LDO's pass gate sat at VDD until the ramp was 0.45 V, then VCLK caught up at about 1 V/us, and the forward bias came from clkgen's first flying pulses at VCLK near 1.25 V, which ran while the boost phases were still high and the stage-1 PMOS off. Not kept. The junctions need the start of clkgen's phases to be ordered, not a slower VCLK.
 - With the 150 kohm zero resistor, VOUT at ss_cold still rang near 175 kHz after enable and after each trim step (a 91 mV trim step overshot by 11 to 12 mV), so drift8 stayed above 5 mV until 13.5 us after enable and the second decision needed 3.9 us to settle within 5 mV (settling sweep, schematic LDO, extracted pump and clkgen). Fix: 250 kohm, a zero near 310 kHz. The same sweep then reads drift8 within 3.5 mV from 11.5 us, the 91 mV step within 5.2 mV after 2 us, and code steps within 10 mV in 3.9 to 4.7 us. 350 kohm damped the ring further but slowed every step at tt and ff_hot and the code steps to 4.9 us, and with the Miller capacitor at a quarter it still read 45.2 degrees, so ldo_pm no longer caught that slip.
 
 ## bias
@@ -87,7 +87,7 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - Three more solver settings were tried on the extracted rail at tt and 20 uA against the deck at reltol 2e-3 (2,494 s of CPU when run alone, 166,198 time points, 739,118 iterations). `set xtrtol=2` cut the time points to 103,577 but moved code 15 from -24.5 to -27.4 mV, past the 2 mV bound. vntol = 1e-5 (714,458 iterations) and abstol = 1e-9 (735,128) kept the time points and saved nothing measurable. None is used.
 - The drawn clkgen's non-overlap gaps were 10.1 to 29.0 ns, three times the schematic's, because the wires of the logic row loaded the four 0.42/1.3 delay inverters of each phase. A chain with its delay in long-L devices stayed 2 ns above the schematic and reached 7.9 ns at ss_cold and VCLK 1.9 V, and a 1.5/1.3 second stage coupled phian's fall onto dela and pulled it to -0.22 V. Fix: two inverters per phase, a weak 0.42/0.2 and 0.42/0.15 stage into a 3/0.65 stage in two fingers, so the extracted gap sits about 1.2 ns above the schematic (2.3 to 5.7 ns at VCLK 1.9 and 2.35 V). The fastest chain left the schematic at 0.69 ns at ff_hot and 2.35 V, so the chain keeps enough delay for the schematic to read 1.15 ns there.
 - With the first strobe 100 cycles after en_run and steps of 32, 26, 22 and 18 cycles, the rail at ss_cold and 20 uA read drift8 36.1 mV and code 0 errors of 52.8 and 54.6 mV, because VOUT still rang after start-up and 18 cycles after the bit-1 decision is shorter than VOUT's settling, so the trim ended at 16 instead of 17. Fix: the waits were set from the settling sweep (115 cycles, then 36, 33, 27 and 23).
-- With 5 us code windows after READY the rail's settle row read 14 to 24 mV, because VOUT approaches each code with a time constant near 0.9 us. The settling sweep had read those steps as settled within 10 mV in 4.4 us, but it took the final level from the window's own last microsecond, which was still moving. Fix: windows of 6.5, 7, 7 and 6 us.
+- With 5 us code windows after READY the rail's settle row read 14 to 24 mV (signoff sim, extracted pump and clkgen), because VOUT approaches each code with a time constant near 0.9 us. The settling sweep had read those steps as settled within 10 mV in 4.4 us, but it took the final level from the window's own last microsecond, which was still moving. Fix: windows of 6.5, 7, 7 and 6 us.
 - The core bench's old ripple span started 4 us after the load step, while VOUT still moved 1.5 mV in its first microsecond, so ripple read 8.99 mV against 7.56 mV settled (tt). Fix: the span starts 5 us after the step.
 - A core start with .ic on VOUT and VCLK read VCLK at 1.99 V in the first 0.5 us, and with .ic on VOUT and mid only the flying capacitors started from the operating point's charge and kicked VOUT to -4.55 V. Fix: .ic on VOUT, mid and the four top plates as they are with the clock low, and VCLK left to the operating point.
 

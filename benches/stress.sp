@@ -3,6 +3,10 @@ titrate-rail device voltages: core at code 15 and trim 31, from enable through s
 .param tend=11u
 .csparam tend={tend}
 
+* steady pumping from 7 us: VOUT is then within 1% of its final value at ss_cold and ff_hot
+.param tsteady=7u
+.csparam tsteady={tsteady}
+
 * tighter than the other decks: at reltol 3e-3 or chgtol 1e-13 the inner node of a
 * stacked gate in clkgen, which holds its charge with both devices off, wandered to
 * 6 to 21 V; at reltol 1e-3 and chgtol 1e-16 it stays inside the rails
@@ -41,7 +45,7 @@ set num_threads=1
 set filetype=binary
 run
 write stress.raw
-echo $&tend > stress_end.txt
+echo $&tend $&tsteady > stress_end.txt
 rusage all
 .endc
 .tran 5n {tend}

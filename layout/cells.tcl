@@ -475,7 +475,7 @@ proc clkgen_wire {dev edge sign rail d g s cols} {
     foreach x $strips {
         set t [expr {$k % 2 ? "s" : "d"}]
         incr k
-        if {$t eq "s" && $s eq $rail} {
+        if {$net($t) eq $rail} {
             clkgen_rect m1 [expr {$x - 0.115}] [expr {$edge - $sign * 0.1}] [expr {$x + 0.115}] $yrail
             continue
         }
@@ -516,6 +516,9 @@ proc draw_clkgen {} {
 
     # devices on VDDL, then the vclk shifters, then the VDD shifters and
     # boost phases; pmos above the channel, nmos below
+    # the ballast pmos of xa and xb sits in the VDD well: Magic hands a rail's leftover
+    # diffusion to a device whose source and drain are both on that rail, and on vclk
+    # the perimeter it writes (4.1k) is more than the merge of fingers reads
     set devices {
         {Mclkgp p 1 0.15 1 clkb en VDDL}
         {Mclkgn n 1 0.15 1 clk_s en VSS}
@@ -569,22 +572,29 @@ proc draw_clkgen {} {
         {Mlsp2b ph 3 0.5 1 yb xb vclk}
         {Mlsn2b nh 5 0.5 2 yb latebn VSS}
         gap
+        {Mcapxa ph 4 1.5 1 VDD xa VDD}
+        {Mcapxb ph 4 1.5 1 VDD xb VDD}
         {Mlsp1ua ph 3 0.5 1 ua za VDD}
         {Mlsn1ua nh 5 0.5 2 ua phia VSS}
         {Mlsp2ua ph 3 0.5 1 za ua VDD}
         {Mlsn2ua nh 5 0.5 2 za offa VSS}
+        {Mcapua ph 4 1.5 1 VDD ua VDD}
         {Mlsp1ub ph 3 0.5 1 ub zb VDD}
         {Mlsn1ub nh 5 0.5 2 ub phib VSS}
         {Mlsp2ub ph 3 0.5 1 zb ub VDD}
         {Mlsn2ub nh 5 0.5 2 zb offb VSS}
+        {Mcapub ph 4 1.5 1 VDD ub VDD}
         {Msense_p1a ph 0.5 1 1 sxa sa VDD}
         {Msense_n1a nh 4 0.5 2 sxa fa1 VSS}
         {Msense_p2a ph 0.5 1 1 sa sxa VDD}
         {Msense_n2a nh 4 0.5 2 sa d3a1 VSS}
+        {Mcapsxa ph 4 2 1 VDD sxa VDD}
+        {Mcapsa ph 4 1.5 1 VDD sa VDD}
         {Mgate_pza ph 2 0.5 1 na za VDD}
         {Mgate_n1a nh 2 0.5 1 na za ga}
         {Mgate_psa ph 2 0.5 1 na sa VDD}
         {Mgate_n2a nh 2 0.5 1 ga sa VSS}
+        {Mcapga ph 4 1.5 1 VDD ga VDD}
         {Mbst1pa ph 4 0.5 1 e1a na VDD}
         {Mbst1na nh 2 0.5 1 e1a na VSS}
         {Mbst2pa ph 4 0.5 4 ba e1a VDD}
@@ -593,19 +603,25 @@ proc draw_clkgen {} {
         {Msense_n1b nh 4 0.5 2 sxb fb1 VSS}
         {Msense_p2b ph 0.5 1 1 sb sxb VDD}
         {Msense_n2b nh 4 0.5 2 sb d3b1 VSS}
+        {Mcapsxb ph 4 2 1 VDD sxb VDD}
+        {Mcapsb ph 4 1.5 1 VDD sb VDD}
         {Mgate_pzb ph 2 0.5 1 nb zb VDD}
         {Mgate_n1b nh 2 0.5 1 nb zb gb}
         {Mgate_psb ph 2 0.5 1 nb sb VDD}
         {Mgate_n2b nh 2 0.5 1 gb sb VSS}
+        {Mcapgb ph 4 1.5 1 VDD gb VDD}
         {Mbst1pb ph 4 0.5 1 e1b nb VDD}
         {Mbst1nb nh 2 0.5 1 e1b nb VSS}
         {Mbst2pb ph 4 0.5 4 bb e1b VDD}
         {Mbst2nb nh 4 0.5 2 bb e1b VSS}
     }
+    # the latch nodes take the tracks nearest the pmos row, so the gate and drain columns
+    # of each cross-coupled pmos stay short. Full-height columns side by side coupled
+    # 5 to 6 fF between the two nodes of a latch and kicked its low node 0.7 V below VSS
     set tracks {
-        clk en clkb enb clk_s m1a m2a m1b m2b phia phib phian dela
-        phibn delb slowa latea latean slowb lateb latebn offa offb xa xb ya yb ua ub za zb
-        sxa sa sxb sb na ga e1a nb gb e1b ba bb fa1 fb1 d3a1 d3b1
+        sxa sa sxb sb xa ya xb yb ua za ub zb clk en clkb enb clk_s m1a m2a m1b m2b
+        phia phib phian dela phibn delb slowa latea latean slowb lateb latebn offa offb
+        na ga e1a nb gb e1b ba bb fa1 fb1 d3a1 d3b1
     }
     set feeds {ya yb d3a1 d3b1 fa1 fb1}
     set pitch 0.8
@@ -635,7 +651,8 @@ proc draw_clkgen {} {
         lassign $entry name kind w l nf d g s
         set top [expr {[string index $kind 0] eq "p"}]
         set rail [expr {$top ? [lindex {VDDL vclk VDD} $region] : "VSS"}]
-        set names [list g d]
+        set names [list g]
+        if {$d ne $rail} {lappend names d}
         if {$s ne $rail} {lappend names s}
         set width [expr {$nf * ($l + 0.29) + 0.29}]
         set slot [expr {max([llength $names] * $pitch, $width + 0.8)}]

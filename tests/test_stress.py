@@ -49,13 +49,13 @@ def write_raw(path, time, nodes, points=None):
         handle.write(data.astype("<f8").tobytes())
 
 
-def make_run(tmp_path, peaks_first, peaks_second, deck=DECK, drop=None, end=3e-6):
+def make_run(tmp_path, peaks_first, peaks_second, deck=DECK, drop=None, end=3e-6, steady=2.5e-6):
     time, nodes = waves(peaks_first, peaks_second)
     if drop:
         nodes.pop(drop)
     (tmp_path / "run.sp").write_text(deck)
     (tmp_path / "cells.spice").write_text("")
-    (tmp_path / "stress_end.txt").write_text(f"{end}\n")
+    (tmp_path / "stress_end.txt").write_text(f"{end} {steady}\n")
     write_raw(tmp_path / "stress.raw", time, nodes)
     return tmp_path
 
@@ -94,6 +94,29 @@ def test_known_gate_drain_and_forward_figures(tmp_path):
     assert worst["junction_forward_max_v"][:3] == (pytest.approx(1.3, abs=1e-6), "xb.xm1",
                                                    "bulk-source")
     assert counts == {"mim": 2, "hv": 2, "lv": 2, "diode": 1}
+
+
+def test_steady_junction_figure_leaves_out_the_earlier_peaks(tmp_path):
+    worst, _, _, _, _ = stress.run_figures(make_run(tmp_path, 3.0, 1.5))
+    # after 2.5 us only xb.xlv's drain, at 0.5 V over its n-well at -0.2 V, is forward biased
+    value, device, terminals, at = worst["junction_steady_max_v"]
+    assert (value, device, terminals) == (pytest.approx(0.7, abs=1e-6), "xb.xlv", "bulk-drain")
+    assert at >= 2.5e-6
+
+    # from 1.5 us the window holds xb.xm1's peak at 2 us
+    worst, _, _, _, _ = stress.run_figures(make_run(tmp_path, 3.0, 1.5, steady=1.5e-6))
+    assert worst["junction_steady_max_v"][:3] == (pytest.approx(1.3, abs=1e-6), "xb.xm1",
+                                                  "bulk-source")
+
+
+def test_missing_start_of_steady_pumping_is_an_error(tmp_path):
+    run = make_run(tmp_path, 4.5, 4.0)
+    (run / "stress_end.txt").write_text("3e-6\n")
+    with pytest.raises(StressError, match="steady"):
+        stress.run_figures(run)
+    (run / "stress_end.txt").write_text("3e-6 4e-6\n")
+    with pytest.raises(StressError, match="outside the run"):
+        stress.run_figures(run)
 
 
 def test_unsaved_net_is_an_error(tmp_path):

@@ -270,8 +270,25 @@ def device_stress(devices, voltages, time):
     return worst, counts, by_block
 
 
+def read_times(path):
+    """End of the run and start of steady pumping, as the deck wrote them."""
+    with open(path) as handle:
+        words = handle.read().split()
+    try:
+        end, steady = float(words[0]), float(words[1])
+    except (IndexError, ValueError):
+        raise StressError(f"{path}: needs the end of the run and the start of steady "
+                          f"pumping") from None
+    if not 0 < steady < end:
+        raise StressError(f"{path}: steady pumping from {steady:.4g} s is outside the run")
+    return end, steady
+
+
 def run_figures(run_dir):
-    """Stress figures of one run of the stress deck."""
+    """Stress figures of one run of the stress deck.
+
+    junction_steady_max_v is the junction figure again, over steady pumping only.
+    """
     with open(os.path.join(run_dir, "run.sp")) as handle:
         deck = handle.read()
     with open(os.path.join(run_dir, "cells.spice")) as handle:
@@ -279,13 +296,18 @@ def run_figures(run_dir):
     subckts, top = parse_netlists(deck, [cells])
     devices = flatten(subckts, top)
     names, values = read_raw(os.path.join(run_dir, "stress.raw"))
-    with open(os.path.join(run_dir, "stress_end.txt")) as handle:
-        end = float(handle.read().split()[0])
+    end, steady = read_times(os.path.join(run_dir, "stress_end.txt"))
     time = values[:, 0]
     if time[-1] < end * (1 - 1e-6):
         raise StressError(f"waveform ends at {time[-1]:.4g} s, before {end:.4g} s")
     voltages = node_voltages(names, values)
     worst, counts, by_block = device_stress(devices, voltages, time)
+
+    # views from the first point of steady pumping, so no waveform is copied
+    first = int(np.searchsorted(time, steady))
+    tail = {name: wave[first:] for name, wave in voltages.items()}
+    steady_worst, _, _ = device_stress(devices, tail, time[first:])
+    worst["junction_steady_max_v"] = steady_worst["junction_forward_max_v"]
     return worst, counts, by_block, voltages, time
 
 
@@ -301,7 +323,7 @@ def main(argv=None):
         print(f"stress: {error}", file=sys.stderr)
         return 1
     for figure in ("mim_max_v", "hv_gate_max_v", "hv_vds_max_v", "lv_max_v",
-                   "junction_forward_max_v"):
+                   "junction_forward_max_v", "junction_steady_max_v"):
         value, device, terminals, at = worst[figure]
         print(f"{figure} = {value:.4g}")
         print(f"  set by {device} ({terminals}) at {at * 1e6:.3f} us")

@@ -37,14 +37,15 @@ crossings: all
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner ff_hot_low,ss_lowrc,ff_highrc \
 	  --samples 0 --out build/crossings
 
-# the loose solver tolerances of the rail and core decks against reltol 1e-4, the rail at
-# typical and the core at typical and ff_hot, with the time points of each core run
+# the loose solver tolerances of the rail and core decks against reltol 1e-4 with the other
+# tolerances at their defaults, at typical and ff_hot, with the time points of each run
 accuracy: all
 	@mkdir -p build/sweeps
-	sed 's/^\(\.option.*\)reltol=[0-9.e-]*/\1reltol=1e-4/' benches/rail.sp > build/sweeps/rail_ref.sp
-	sed 's/^\(\.option.*\)reltol=[0-9.e-]*/\1reltol=1e-4/' benches/core.sp > build/sweeps/core_ref.sp
-	signoff sim sweeps/accuracy.toml rail rail_ref --corner tt --at iload=20e-6 --out build/accuracy/rail
+	sed 's/^\.option .*/.option klu reltol=1e-4/' benches/rail.sp > build/sweeps/rail_ref.sp
+	sed 's/^\.option .*/.option klu reltol=1e-4/' benches/core.sp > build/sweeps/core_ref.sp
+	signoff sim sweeps/accuracy.toml rail rail_ref --corner tt,ff_hot --at iload=20e-6 -j 4 --out build/accuracy/rail
 	signoff sim sweeps/accuracy.toml core core_ref --corner tt,ff_hot -j 2 --out build/accuracy/core
+	$(VENV)/bin/python -m titrate.time_table build/accuracy/rail sweeps/accuracy.toml --sim
 	$(VENV)/bin/python -m titrate.time_table build/accuracy/core sweeps/accuracy.toml --sim
 
 netlists: $(NETLISTS)

@@ -1,13 +1,13 @@
 titrate-rail core: load regulation, ripple and loop step at code 15, trim 16
 .include $ROOT/spice/titrate_rail.spice
-.param tload=8.5u tend=23.5u
+.param tload=3u tend=18u
 .csparam tload={tload}
 .csparam tend={tend}
 
 * against a reltol 1e-4 run at tt, trtol 10 with loose abstol and chgtol read the
 * ripple 60% high and let VOUT wander by 7 mV; with the extracted pump and drivers
-* reltol 1e-3 read it 57% high, and 5e-4 stayed within 1% and 0.1 mV
-.option klu reltol=5e-4
+* reltol 1e-3 read it 57% high, while 6e-4 stayed within 1% and 0.9 mV at tt and ff_hot
+.option klu reltol=6e-4
 
 * supplies and reference
 vvdd vdd 0 {vdd}
@@ -15,8 +15,9 @@ vvddl vddl 0 {vddl}
 vvref vref_src 0 1.2
 rvref vref_src vref 500
 
-* clock through its source impedance, enabled from the start
-vclk clk_src 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
+* clock through its source impedance, running from the start, so that the ldo's start
+* levels below meet the drivers' current at once
+vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 49n 100n)
 rclk clk_src clk 50
 ven en_src 0 {vddl}
 ren en_src en 50
@@ -39,11 +40,16 @@ vmark mark 0 pwl(0 2 {tload} 2 {tload+10n} 20)
 bload 0 vout i = 1e-6 * v(mark) * 0.5 * (1 - tanh((v(vout) + 0.1) / 0.025))
 
 * the pump starts charged as it is with the clock low, stage 1 at mid and stage 2 at VOUT,
-* so that it skips its climb from 0 V; the LDO finds its own level in the operating point
-* and then takes 6 to 8 us to settle, because its pass gate must move about 0.2 V to
-* carry the drivers' current once the clock runs
-.ic v(vout)=-4.285 v(xcore.mid)=-2.143
-+ v(xcore.xpump.ta1)=-2.143 v(xcore.xpump.tb1)=0 v(xcore.xpump.ta2)=-2.143 v(xcore.xpump.tb2)=-4.285
+* so that it skips its climb from 0 V
+.ic v(vout)=-4.2866 v(xcore.mid)=-2.1433
++ v(xcore.xpump.ta1)=-2.1433 v(xcore.xpump.tb1)=0 v(xcore.xpump.ta2)=-2.1433 v(xcore.xpump.tb2)=-4.2866
+
+* VCLK and the ldo's pass gate start where the gate carries the drivers' current, the settled
+* levels of this deck at each corner (known by its supply); from the operating point, with
+* the clock stopped, the gate sits 0.2 V higher and VCLK takes 6 to 8 us to recover
+.param vclk_start={vdd < 3.15 ? 2.1722 : (vdd > 3.45 ? 2.1755 : 2.1741)}
+.param gate_start={vdd < 3.15 ? 1.6721 : (vdd > 3.45 ? 2.6156 : 2.1271)}
+.ic v(xcore.vclk)={vclk_start} v(xcore.xldo.out1)={gate_start} v(xcore.xldo.mz)={gate_start}
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ titrate-rail whole circuit: start-up, calibration and code steps
 * code windows from the latest READY over corners and loads; VOUT approaches each
 * code's level with a time constant near 0.9 us, so the 1.5 V steps get 7 us and
 * the 0.8 V steps 6 us (6.5 us from READY) to end within a few millivolts
-.param tready=25u
+.param tready=23u
 .param tstep15={tready+6.25u} tstep0={tstep15+7u} tstep8={tstep0+7u}
 * the supply row's run at 10 uA needs calibration and code 8 only, so it holds
 * code 8 from the start and stops once the current after READY has been taken
@@ -15,11 +15,12 @@ titrate-rail whole circuit: start-up, calibration and code steps
 .param tend={supply_run ? tready+3u : tstep8+6u}
 .csparam tend={tend}
 
-* looser than the defaults to halve the run time; figures are means over whole
-* clock periods; with the extracted pump and drivers 3e-3 moved code 15 by 4.8 mV
-* against 1e-3 at ff_hot, where 2e-3 stayed within 0.3 mV
+* the logic's event-driven models make ngspice hold trtol at 1, so the truncation error is
+* loosened through chgtol instead: charges under 1 pC (the transistors' own) no longer set
+* the step, while the capacitors of the pump, the ldo and the load still do; reltol 2e-3
+* with it tipped the search's last decision at tt, which sits 0.8 mV from its threshold
 * klu gives the same figures as the default solver in 38% of the time
-.option klu reltol=2e-3 trtol=10 abstol=1e-10 chgtol=1e-13
+.option klu reltol=1e-3 abstol=1e-10 chgtol=1e-12
 
 * supplies and reference
 vvdd vdd 0 {vdd}

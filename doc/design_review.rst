@@ -155,8 +155,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R19
      - At every enable the pump's junctions forward bias, 1.17 V at ss_cold and 0.98 V at ff_hot, at the stage-1 PMOS drains in their n-well at VSS.
      - serious
-     - Not mended yet. A soft start of VCLK was tried and did not help (doc/failures.md, ldo): the stress testbench shows the peak at the first flying pulses, at VCLK near 1.25 V, where the flying phases switch while the boost phases are still high and the stage-1 PMOS is off, so the top plates kick above VSS with mid still near 0 V. The start of clkgen's phases must be ordered so that no flying phase runs before its boost phase does. Listed in the pending list.
-     - ``stress_junction`` for the record at ss_cold and ff_hot (1.17 V at ss_cold and 0.95 V at ff_hot in the clean-clone CI run, extracted pump and clkgen). It takes its 0.5 V limit with the fix.
+     - Open at start-up, listed in the pending list. The peak is the first rising edge of fb1, with fa2 in the same edge, at VCLK near 1.25 V. The flying capacitors are empty and the boost phase has already released, because at that VCLK the flying chain lags phib by about half a period. tb1 and ta2 follow their phases to 1.16 V above the VSS n-wells, mid reaches 0.97 V, and on the falling edges the output NMOS drains fall 0.89 and 0.81 V below their p-wells. Ordered boost phases, slower edges, a precharge and the stage-1 n-well at VDD each leave one of these above 0.5 V, and the n-well at VDD also puts 6.8 V from gate to bulk (doc/failures.md, pump). With ideal phases and a flying amplitude ramped from 0 V the output NMOS drains still reach 0.85 V at ss_cold and 0.55 V at ff_hot, because a cross-coupled NMOS conducts only a threshold below its gate, the other top plate, which sits at the stage output while that output lags. With those gates driven from VDD-swing boost latches the same ideal run stays within 0.46 V, so the fix is a change to both cells: a flying amplitude that starts near 0 V and boost latches on the output NMOS gates. In steady pumping clkgen's latch and shifter nodes dipped 0.72 V below VSS at every edge. Their tracks now run next to the PMOS row and each node has a ballast PMOS to VDD, and they stay within 0.38 V.
+     - ``stress_junction`` for the record (1.16 V at ss_cold, 0.95 V at ff_hot) and ``stress_junction_steady`` at most 0.5 V (0.38 and 0.32 V), signoff sim, extracted pump and clkgen.
    * - R20
      - off_vddl (52 to 914 nA) left out the logic. sar_ctrl ran in Icarus and drew nothing, while its flip-flops kept clocking with EN low. As kit transistors without a clock gate it drew 1.9 to 3.3 uA from VDDL.
      - serious
@@ -227,7 +227,7 @@ The search's waits were set from ``sweeps/settling.sp`` (``signoff sim sweeps/se
      - 
      - 
 
-T_START, from en_run to the first strobe, is 115 cycles, and the later decisions follow their strobes by 36, 33, 27 and 23 cycles, one cycle more than the settling above with margin, so READY comes 236 cycles after pgood instead of 302. At tt and ff_hot with 350 kohm every step was slower than with 150 kohm, and VCLK's large steps slow with a larger zero resistor at every corner, so 250 kohm is the compromise. VOUT approaches a new code with a time constant of about 0.9 us, set by the pump's two stages and its 100 pF load, so a 1.5 V code step needs about 6 us to come within 5 mV. The rail bench's code windows are 7 us for the 1.5 V steps and 6 us for the 0.8 V steps.
+The later decisions follow their strobes by 36, 33, 27 and 23 cycles, one cycle more than the settling above with margin. T_START, from en_run to the first strobe, was first set to 115 cycles from the sweep's ss_cold column, so READY came 236 cycles after pgood instead of 302. The whole rail settles sooner than the sweep's core, whose LDO starts with the bias, and T_START was then taken down on the rail itself (``signoff sim signoff/rail.toml rail``, every corner at 2 and 20 uA, extracted pump and clkgen). At 90 cycles drift8 read -15.8 mV at ss_cold and 20 uA, -12.0 mV at ss_cold and 2 uA and -5.9 mV at tt and 20 uA. At 95 cycles it read -0.9 to 3.4 mV and start-up 24.7 to 25.3 us, against 26.5 to 27.3 us with 115. T_START is 95 cycles, and READY comes 216 cycles after pgood. At tt and ff_hot with 350 kohm every step was slower than with 150 kohm, and VCLK's large steps slow with a larger zero resistor at every corner, so 250 kohm is the compromise. VOUT approaches a new code with a time constant of about 0.9 us, set by the pump's two stages and its 100 pF load, so a 1.5 V code step needs about 6 us to come within 5 mV. The rail bench's code windows are 7 us for the 1.5 V steps and 6 us for the 0.8 V steps.
 
 Solver accuracy
 ---------------

@@ -3,7 +3,7 @@ module sar_ctrl #(
   // to that of bit n
   // the testbenches and the flow take these defaults, so a retune from
   // measured settling changes them here alone
-  parameter int T_START = 115,
+  parameter int T_START = 95,
   parameter int T_STEP3 = 36,
   parameter int T_STEP2 = 33,
   parameter int T_STEP1 = 27,

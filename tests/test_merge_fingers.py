@@ -1,6 +1,6 @@
 import pytest
 
-from tools.merge_fingers import merge
+from tools.merge_fingers import merge, number
 
 
 def devices(text):
@@ -43,3 +43,16 @@ def test_garbled_or_truncated_netlist_fails():
         merge(".subckt a x y z\nX0 x y z z sky130_fd_pr__nfet_01v8 w=1 l\n.ends\n")
     with pytest.raises(ValueError):
         merge(".subckt a x y z\nX0 x y z z sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+
+
+def test_numbers_with_scale_suffixes():
+    assert number("4.09928k") == pytest.approx(4099.28)
+    assert number("2.5u") == pytest.approx(2.5e-6)
+    assert number("1Meg") == pytest.approx(1e6)
+    assert number("-3e-2") == pytest.approx(-0.03)
+    assert number("0.29") == pytest.approx(0.29)
+
+
+def test_unreadable_number_fails():
+    with pytest.raises(ValueError):
+        number("4.1kohm")

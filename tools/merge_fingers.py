@@ -36,8 +36,18 @@ def parse_params(words):
     return params
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+SCALED = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
 def number(value):
-    return float(value)
+    """A SPICE number, with its scale suffix (Magic writes 4.09928k)."""
+    match = SCALED.match(value.strip())
+    if not match:
+        raise ValueError(f"not a number: {value!r}")
+    mantissa, suffix = match.groups()
+    return float(mantissa) * (SCALE[suffix.lower()] if suffix else 1.0)
 
 
 def merge(text):

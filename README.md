@@ -29,7 +29,7 @@ The output comes from a two-stage cross-coupled negative charge pump whose clock
 | EN | input | VDDL logic | low holds the rail off and clears the search at once |
 | CODE[3:0] | input | VDDL logic | VOUT = -(2.75 V + 0.1 V x CODE) |
 | VOUT | output | -2.75 to -4.25 V | 2 to 20 uA and 100 pF outside the macro |
-| READY | output | VDDL logic | high once the search is done, 236 clock cycles after pgood |
+| READY | output | VDDL logic | high once the search is done, 216 clock cycles after pgood |
 | TRIM[4:0] | output | VDDL logic | trim code, for test |
 
 ## Results

@@ -17,6 +17,9 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The boost phases released the stage-1 PMOS after the flying phase had started to fall at VCLK 2.35 V (-0.15 ns at ss_cold, extracted), because za and ya both left phia's fall and raced through three VDD gates against the driver taper. Fix: the vclk shifters take the gap chain's output through two more inverters.
 - Driving the shifters from dela and a fast inverter of it gave only 0.87 ns of release at ff_hot and 2.35 V (schematic), the chain's own delay. Fix: a second 0.42/0.3 into 3/0.65 stage.
 - A copy of the gap chain shortened the flying gaps to 0.88 ns at ff_hot and 2.35 V (schematic), because its strong rising edge replaced the NOR's weak pull-up on Mlsn1. A 2/1.5 pull-up on latea restored the schematic but lengthened the extracted gaps by 0.7 to 2.7 ns, because it drove the long latea wire. Fix: the strong 3/0.65 stage stays on the wire, and the skew sits on the short slowa node (0.42/0.3 pull-up, 0.42/0.8 pull-down).
+- The low nodes of the sense latches, the VCLK and VDD shifters and the NAND stacks (sxa, sa, xa, ua, ga and their b sides) dipped up to 0.72 V below VSS at every edge at ss_cold in the stress testbench (0.48 V at ff_hot, extracted). The gate and drain columns of each cross-coupled PMOS ran side by side over the whole track band, coupling 5 to 6 fF between the two nodes of a latch, and d3a1 reset sa in the same 0.3 ns as fa1 fell. Fix: the latch nets' tracks next to the PMOS row and a ballast PMOS to VDD on each node, now 0.38 V at ss_cold and 0.32 V at ff_hot.
+- A sense NMOS of 4 um in place of 8 um let sxa dip further (0.66 V), because the wider device clamps the node in reverse while fa1 falls. Not kept.
+- Magic gave the VCLK rail's leftover diffusion to a ballast PMOS whose source and drain were both on VCLK, and wrote its perimeter as 4.09928k, which the merge of fingers cannot read. Fix: the ballast of xa and xb sits in the VDD well.
 
 ## comparator
 
@@ -63,6 +66,9 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The stage-2 boost capacitors were driven by VDD-swing phases referenced to ground, so they saw VDD plus the depth of mid (5.5 to 5.8 V at VDD 3.6 V), and the gates swung 0.94 VDD below mid, up to 5.75 V from their n-well at VSS. Fix: they are driven from the stage-1 boost gates, sized 11/11 um for a swing of 0.64 to 0.72 VDD, and the stage-2 PMOS switches are 60 um wide to make up for it (stress testbench, schematic).
 - The first drawn pump read a voltage gain of 0.940 at tt and 0.933 at ff_hot (extracted, pump_gain), against 0.964 and 0.959 on the schematic. Every row of the capacitor array was crossed by eight full-width m5 buses over the other nets' plates, and the top-plate spines ran side by side, so each top plate coupled 266 to 280 fF into nets of the opposite phase (99 fF from ta1 to tb1). Fix: the array rows are grouped by phase, each bus runs only to its own spine, and a VSS track separates the two stages' top-plate spines. The coupling to the opposite phase is now 13 to 17 fF a plate, and the gain reads 0.961, 0.965 and 0.955 at tt, ss_cold and ff_hot with the dummy ring around the array.
 - The kit's diode_pw2dn card carries a series resistance of 900e-12 ohm divided by the area, below what double precision resolves at a well potential of a few volts, so each well leaked about 0.1 mA of solver error and VOUT at 2 uA moved from -3.75 V to -3.44 V in pump_char. Fix: the project card pwell_dnw, the kit's card with rs = 0, with the same capacitance and current at 0 V. The kit's own no-resistor card, sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor from its ngspice parasitics, now stands in its place, with its capacitance multipliers taken from the combined models' corner value, which gives the same capacitance and leakage at the three corners.
+- Engaging the boost from d2a1 instead of fa1 left the start-up forward bias at 1.11 to 1.15 V (a run of clkgen and pump alone with VCLK replayed from the stress testbench, not kept in the project). At VCLK 1.2 V the flying chain lags phib by half a period, so zb's window closes before the first pulse, and in steady pumping an engage ahead of the edge discharges the flying capacitor. Not kept.
+- Flying edges slowed by 500 ohm in series left 1.10 V on the first pulses and 0.83 V after, because the PMOS switch is off during the edge. A pull-down return ramped over 2 and 4 us left 1.14 V, because the first pulse still rises from 0 V. Not kept.
+- With ideal phases and the flying amplitude ramped from 0 V over 4 and 10 us, the output NMOS drains still fell 0.80 to 0.86 V below their p-wells at ss_cold (0.55 V at ff_hot), since a cross-coupled NMOS conducts only a threshold below the other top plate. Only gates driven from boost latches as well kept the run within 0.46 V. These runs of clkgen and pump alone are not kept in the project.
 
 ## lsdiv
 
@@ -90,6 +96,8 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - With 5 us code windows after READY the rail's settle row read 14 to 24 mV (signoff sim, extracted pump and clkgen), because VOUT approaches each code with a time constant near 0.9 us. The settling sweep had read those steps as settled within 10 mV in 4.4 us, but it took the final level from the window's own last microsecond, which was still moving. Fix: windows of 6.5, 7, 7 and 6 us.
 - The core bench's old ripple span started 4 us after the load step, while VOUT still moved 1.5 mV in its first microsecond, so ripple read 8.99 mV against 7.56 mV settled (tt). Fix: the span starts 5 us after the step.
 - A core start with .ic on VOUT and VCLK read VCLK at 1.99 V in the first 0.5 us, and with .ic on VOUT and mid only the flying capacitors started from the operating point's charge and kicked VOUT to -4.55 V. Fix: .ic on VOUT, mid and the four top plates as they are with the clock low, and VCLK left to the operating point.
+- Holding only the LDO's pass gate (and the Miller node) at its running level in the core bench's operating point drove VCLK to 2.75 V with the clock stopped, and VOUT swung to -4.77 V before it settled (tt). Fix: VCLK is held at its running level beside the gate, from the settled levels of the 8.5 us deck at each corner.
+- With the load step at 2.5 us the core bench's step check refused to measure at every corner: VCLK still crept by 0.4 to 0.6 mV over the microsecond before the step, against a VCLK response of about 4 mV that must stand ten times above it. Fix: start levels to 0.1 mV of the settled run and the step at 3 us. VOUT's level at 2 uA then reads 1.2 mV short of the 8.5 us deck's (tt), which load regulation carries.
 
 ## sar_ctrl flow
 

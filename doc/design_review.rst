@@ -227,10 +227,109 @@ The search's waits were set from ``sweeps/settling.sp`` (``signoff sim sweeps/se
      - 
      - 
 
-The later decisions follow their strobes by 36, 33, 27 and 23 cycles, one cycle more than the settling above with margin. T_START, from en_run to the first strobe, was first set to 115 cycles from the sweep's ss_cold column, so READY came 236 cycles after pgood instead of 302. The whole rail settles sooner than the sweep's core, whose LDO starts with the bias, and T_START was then taken down on the rail itself (``signoff sim signoff/rail.toml rail``, every corner at 2 and 20 uA, extracted pump and clkgen). At 90 cycles drift8 read -15.8 mV at ss_cold and 20 uA, -12.0 mV at ss_cold and 2 uA and -5.9 mV at tt and 20 uA. At 95 cycles it read -0.9 to 3.4 mV and start-up 24.7 to 25.3 us, against 26.5 to 27.3 us with 115. T_START is 95 cycles, and READY comes 216 cycles after pgood. At tt and ff_hot with 350 kohm every step was slower than with 150 kohm, and VCLK's large steps slow with a larger zero resistor at every corner, so 250 kohm is the compromise. VOUT approaches a new code with a time constant of about 0.9 us, set by the pump's two stages and its 100 pF load, so a 1.5 V code step needs about 6 us to come within 5 mV. The rail bench's code windows are 7 us for the 1.5 V steps and 6 us for the 0.8 V steps.
+The later decisions follow their strobes by 36, 33, 27 and 23 cycles, one cycle more than the settling above with margin. T_START, from en_run to the first strobe, was first set to 115 cycles from the sweep's ss_cold column, so READY came 236 cycles after pgood instead of 302. The whole rail settles sooner than the sweep's core, whose LDO starts with the bias, and T_START was then taken down on the rail itself (``signoff sim signoff/rail.toml rail``, every corner at 2 and 20 uA, extracted pump and clkgen). At 90 cycles drift8 read -15.8 mV at ss_cold and 20 uA, -12.0 mV at ss_cold and 2 uA and -5.9 mV at tt and 20 uA. At 95 cycles it read -0.9 to 3.4 mV and start-up 24.7 to 25.3 us, against 26.5 to 27.3 us with 115, and in the clean-clone run of 5a2b2a0, with the rail deck at reltol 1e-3, -0.9 to 4.8 mV and 24.5 to 25.3 us. drift8's worst, 4.75 mV at ss_cold and 2 uA, is close to its 5 mV limit. T_START is 95 cycles, and READY comes 216 cycles after pgood. At tt and ff_hot with 350 kohm every step was slower than with 150 kohm, and VCLK's large steps slow with a larger zero resistor at every corner, so 250 kohm is the compromise. VOUT approaches a new code with a time constant of about 0.9 us, set by the pump's two stages and its 100 pF load, so a 1.5 V code step needs about 6 us to come within 5 mV. The rail bench's code windows are 7 us for the 1.5 V steps and 6 us for the 0.8 V steps.
 
 Solver accuracy
 ---------------
+
+The rail and core decks are checked against copies of themselves at reltol 1e-4 with every other tolerance at its default, at tt and ff_hot and 20 uA, by ``make accuracy``. The bounds are 2 mV on means and 10% on ripple.
+
+The rail deck carries the logic as event-driven models, and with those in the circuit ngspice holds trtol at 1 whatever the deck sets: a copy of the rail with the logic replaced by ties ran its first 5 us in 2,810 time points at trtol 10 and 9,214 at trtol 1, and the same copy with one unconnected event-driven source added took exactly 9,214 at trtol 10 (tt, 20 uA). The deck is loosened through chgtol instead. At chgtol 1e-12 the charges of the transistors themselves no longer set the step, while the pump's, the LDO's and the load's capacitors still do, and the same 5 us took 4,498 time points. With reltol 2e-3 beside it the search ended one trim step higher at tt (trim 18 against the reference's 17), because its last decision there sits 0.8 mV from the threshold, so the deck runs at reltol 1e-3. The runs below are the rail deck as it now stands, on the clkgen before its ballast PMOS were added (extracted pump and clkgen), and the core deck as it now stands on the present circuit (signoff sim and the same decks at reltol 1e-4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (rail, 20 uA)
+     - tt, reltol 1e-3, chgtol 1e-12
+     - tt, reltol 1e-4
+     - ff_hot, reltol 1e-3, chgtol 1e-12
+     - ff_hot, reltol 1e-4
+   * - trim after the search
+     - 17
+     - 17
+     - 19
+     - 19
+   * - error at codes 0, 15, 0 and 8 (mV)
+     - 18.47, 20.14, 20.03, 18.50
+     - 18.04, 20.16, 19.60, 18.42
+     - -1.83, -17.07, -0.75, -11.72
+     - -1.89, -16.25, -0.82, -10.98
+   * - error at code 8 before trim (mV)
+     - 37.03
+     - 37.00
+     - 49.16
+     - 49.97
+   * - drift of the period means in the last microsecond of each window (mV)
+     - 0.22, 1.03, 1.44, 2.75
+     - 0.25, 1.03, 1.53, 2.73
+     - 1.23, 0.19, 2.32, 1.28
+     - 1.28, 0.24, 2.36, 1.18
+   * - drift before the first decision (mV)
+     - 1.15
+     - 1.26
+     - 0.92
+     - 0.92
+   * - start-up (us)
+     - 26.48
+     - 26.48
+     - 26.67
+     - 26.67
+   * - time points
+     - 88,367
+     - 804,643
+     - 85,046
+     - 728,313
+
+The rail's figures hold within 0.83 mV. The deck at reltol 2e-3 and chgtol 1e-12 (68,429 time points at tt) held within 1.45 mV at ff_hot but tipped the tt search, as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (core, code 15)
+     - tt, reltol 6e-4
+     - tt, reltol 1e-4
+     - ff_hot, reltol 6e-4
+     - ff_hot, reltol 1e-4
+   * - VOUT at 2 uA (V)
+     - -4.28704
+     - -4.28631
+     - -4.28422
+     - -4.28468
+   * - VOUT at 20 uA (V)
+     - -4.20595
+     - -4.20611
+     - -4.19340
+     - -4.19327
+   * - load regulation (mV)
+     - 81.09
+     - 80.20
+     - 90.82
+     - 91.41
+   * - ripple over 10 us (mV)
+     - 8.314
+     - 8.326
+     - 8.271
+     - 8.245
+   * - drift of the period means over the ripple span (mV)
+     - 0.68
+     - 0.71
+     - 0.60
+     - 0.58
+   * - VOUT overshoot after the load step (%)
+     - 4.88
+     - 5.15
+     - 3.37
+     - 3.43
+   * - time points
+     - 67,515
+     - 148,468
+     - 64,895
+     - 137,871
+
+The core's means hold within 0.89 mV and its ripple within 0.4%. The same deck at reltol 5e-4 held within 0.11 mV at tt on the clkgen before its ballast PMOS and took 75,654 time points, over the core run's budget of 75,000.
+
+Earlier studies
+~~~~~~~~~~~~~~~
 
 Each loose deck was run against a copy of itself at reltol 1e-4, at tt, by ``make accuracy`` (schematic, on the circuit before the ladder's taps moved by 31 mV). The bounds are 2 mV on means and 10% on ripple.
 
@@ -511,9 +610,9 @@ Each block's shortest testbench was run once by ``make crossings`` (schematic) a
 Run time
 --------
 
-The rail bench enables at 1 us, reaches READY 23.75 us later at every corner and applies codes 15, 0 and 8 at 31.25, 38.25 and 45.25 us, ending at 51.25 us. Its supply run at 10 uA holds code 8 and stops at 28 us. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs, so ngspice forces trtol to 1.
+The rail bench enables at 1 us, reaches READY 21.75 us later at every corner and applies codes 15, 0 and 8 at 29.25, 36.25 and 43.25 us, ending at 49.25 us. Its supply run at 10 uA holds code 8 and stops at 26 us. It simulates sar_ctrl as its gate-level netlist in d_cosim (Icarus, ``build/rtl/sar_ctrl.vvp``) with sky130_fd_sc_hd cells as transistors at its nine inputs and thirteen outputs, so ngspice holds trtol at 1 and the deck is loosened through chgtol (Solver accuracy). The core bench starts its pump, VCLK and the LDO's pass gate at their running levels with the clock running from 0 s, steps its load at 3 us and ends at 18 us.
 
-``.ci/run`` prints each bench's time points, summed over its runs, from ngspice's own account. In the clean-clone CI run of d8062c2 (8 cores, 12,422 s of CPU, 2,230 s for the two sign-off runs) they were:
+``.ci/run`` prints each bench's time points, summed over its runs, from ngspice's own account. In the clean-clone CI run of 5a2b2a0 (8 cores, 9,339 s of CPU, 1,710 s for the two sign-off runs) they were:
 
 .. list-table::
    :header-rows: 1
@@ -523,26 +622,26 @@ The rail bench enables at 1 us, reaches READY 23.75 us later at every corner and
      - time points
    * - rail
      - 7
-     - 924,604 (tt and 20 uA: 140,554, against 152,030 before)
-   * - comp_offset
-     - 93
-     - 1,119,773
+     - 556,822 (tt and 20 uA: 85,644, against 140,554 at d8062c2)
+   * - comp_offset, and its fault
+     - 96
+     - 1,155,927
    * - core
      - 3
-     - 290,871 (tt: 96,994, against 109,028 before)
+     - 203,574 (tt: 67,515, against 96,994 at d8062c2)
    * - clkgen (rail and core)
      - 6
-     - 565,208
+     - 564,368
    * - loop_step
      - 3
-     - 256,442
+     - 265,090
    * - stress, and its fault
      - 4
-     - 251,282
+     - 251,115
    * - all
      - 134
-     - 3,526,777
+     - 3,079,339
 
-The rail run's budget of 110,000 time points and the core run's of 75,000 are not met and stand in the pending list. The rail run takes about 2,700 time points a microsecond. The calibration now ends at 236 cycles after pgood instead of 302, and its code windows are 6 to 7 us instead of 8, because VOUT approaches each code with a time constant near 0.9 us. A rail run with the earlier clkgen and 5 us windows took 2,350 time points a microsecond at tt and 20 uA, against 2,740 here, so clkgen's ordered boost phases (R25) cost about 15%. The core bench steps its load at 8.5 us because VCLK, released from the operating point with the 250 kohm zero resistor, needs about 8 us at ss_cold.
+The rail run at tt and 20 uA is within its budget of 110,000 time points and its goal of 100,000, and the core run at tt within its budget of 75,000. The rail's points fell because chgtol 1e-12 takes the transistors' own charges out of the step control, which halved the points a microsecond, and reltol went from 2e-3 to 1e-3 to keep the search's decisions, which gave part of that back. The core's fell because it no longer waits 8.5 us for VCLK to recover from the operating point. clkgen's ballast PMOS (R19) added about 2.6% to the time points of the benches that carry it. comp_offset, 93 runs of the comparator alone, is now the largest share.
 
 Earlier runs: one rail run alone at tt and 20 uA with the 64 us deck (extracted pump and clkgen, reltol 2e-3) took 166,198 time points, of which 50,130 were rejected on truncation error, and 739,118 Newton iterations. The time points fall evenly over the run in bursts of about 45 after each clock edge and each non-overlap edge, where the drivers and the pump switch. The solver settings tried against it are in doc/failures.md.

@@ -34,17 +34,17 @@ The output comes from a two-stage cross-coupled negative charge pump whose clock
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit d8062c2 (`signoff run signoff/core.toml` and `signoff run signoff/rail.toml`). The pump and clkgen are simulated as drawn, from Magic's extraction with capacitance only and each transistor's fingers merged into one device. The ladder, LDO, bias, divider and comparator are schematics, and the logic runs as its gate-level netlist in d_cosim behind the kit's cells as transistors (in off_state, as the kit's transistors). Corners are tt (VDD 3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (3.6 V, 1.98 V, 125 C, low ones). Errors are VOUT minus the code's setting, averaged over the last microsecond of each code window, at codes 0 (after start-up), 15, 0 (after 15) and 8. Where a row has two loads, the range covers 2 and 20 uA.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 5a2b2a0 (`signoff run signoff/core.toml` and `signoff run signoff/rail.toml`). The pump and clkgen are simulated as drawn, from Magic's extraction with capacitance only and each transistor's fingers merged into one device. The ladder, LDO, bias, divider and comparator are schematics, and the logic runs as its gate-level netlist in d_cosim behind the kit's cells as transistors (in off_state, as the kit's transistors). Corners are tt (VDD 3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (3.6 V, 1.98 V, 125 C, low ones). Errors are VOUT minus the code's setting, averaged over the last microsecond of each code window, at codes 0 (after start-up), 15, 0 (after 15) and 8. Where a row has two loads, the range covers 2 and 20 uA.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | 40 | 26.5 to 27.0 | 26.8 to 27.3 | 26.7 to 26.9 |
-| error at code 8 after trim (mV) | +-50 | -3.7 to 18.7 | -7.6 to 7.2 | -11.3 to -3.3 |
-| error at codes 0, 15, 0 and 8 (mV) | +-50 | -16.9 to 20.2 | -16.9 to 14.2 | -16.6 to 11.2 |
-| error at code 8 before trim, reported (mV) | | -44.0 to 37.1 | -43.8 to 29.8 | -41.2 to 49.5 |
-| supply current, both supplies, code 8, 10 uA (uA) | 600 | 377 | | |
-| load regulation at code 15, 2 to 20 uA (mV) | 250 (stretch 120) | 80.6 | 73.1 | 90.4 |
-| ripple at 20 uA, code 15, over 10 us (mV peak to peak) | 25 | 8.4 | 8.5 | 8.3 |
+| start-up, EN to READY and VOUT within 50 mV of code 0 (us) | 40 | 24.5 to 25.0 | 24.8 to 25.3 | 24.7 to 24.9 |
+| error at code 8 after trim (mV) | +-50 | -3.9 to 18.5 | -7.6 to 7.2 | -11.6 to -3.7 |
+| error at codes 0, 15, 0 and 8 (mV) | +-50 | -16.9 to 20.2 | -16.6 to 14.0 | -17.0 to 10.8 |
+| error at code 8 before trim, reported (mV) | | -45.8 to 35.7 | -45.8 to 27.9 | -42.7 to 48.3 |
+| supply current, both supplies, code 8, 10 uA (uA) | 600 | 383 | | |
+| load regulation at code 15, 2 to 20 uA (mV) | 250 (stretch 120) | 81.1 | 73.6 | 90.8 |
+| ripple at 20 uA, code 15, over 10 us (mV peak to peak) | 25 | 8.3 | 8.4 | 8.3 |
 | LDO phase margin at codes 0 and 15 (deg) | 45 | 95.5, 102.9 | 100.0, 103.8 | 89.4, 98.8 |
 | bias start-up to pgood (us) | 5 | 0.41 | 0.91 | 0.17 |
 | comparator offset sigma, 30 samples (mV) | 2 | 0.94 | 0.85 | 1.08 |
@@ -53,25 +53,26 @@ Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VOUT's drift before the first decision (mV) | +-5 | 1.1 to 1.3 | 2.3 to 2.5 | 1.0 to 1.1 |
-| drift of the period means in the last microsecond of each code window (mV) | 5 | 2.90 | 2.27 | 2.94 |
-| drift over the core's 10 us ripple span (mV) | 5 | 0.73 | 0.86 | 0.59 |
-| overshoot of VCLK and VOUT after a 2 to 20 uA load step, code 0 (%) | 20 | 0.2, 6.2 | 0.9, 7.6 | 0.4, 4.7 |
-| overshoot of VCLK and VOUT after the core's load step, code 15 (%) | 20 | 2.0, 5.0 | 1.6, 6.4 | 0.4, 3.5 |
-| smallest gap of the pump's phases, flying gaps and boost release and engage, VCLK 1.35 to 2.35 V (ns) | at least 1 | 3.19 | 4.66 | 2.30 |
-| current with EN low from VREF, VDD and VDDL, the logic as kit transistors (nA) | 10, 1000, 1000 | 0.001, 0.30, 77 | 0.001, 0.19, 69 | 0.17, 45, 876 |
+| VOUT's drift before the first decision (mV) | +-5 | -0.9 to 0.1 | 1.8 to 4.8 | 3.2 to 3.8 |
+| drift of the period means in the last microsecond of each code window (mV) | 5 | 3.03 | 2.43 | 2.93 |
+| drift over the core's 10 us ripple span (mV) | 5 | 0.68 | 0.87 | 0.60 |
+| overshoot of VCLK and VOUT after a 2 to 20 uA load step, code 0 (%) | 20 | 0.4, 6.1 | 0.4, 7.7 | 0.8, 4.7 |
+| overshoot of VCLK and VOUT after the core's load step, code 15 (%) | 20 | 1.0, 4.9 | 2.2, 6.4 | 1.6, 3.4 |
+| smallest gap of the pump's phases, flying gaps and boost release and engage, VCLK 1.35 to 2.35 V (ns) | at least 1 | 3.16 | 4.62 | 2.27 |
+| current with EN low from VREF, VDD and VDDL, the logic as kit transistors (nA) | 10, 1000, 1000 | 0.001, 0.29, 79 | 0.001, 0.17, 69 | 0.17, 44, 884 |
 | preamplifier gain (V/V) | at least 10 | 35.5 | 56.0 | 23.3 |
 | comparator offset without mismatch (mV) | +-0.1 | -0.0003 | -0.0023 | -0.0014 |
 | largest voltage across a MIM at VDD 3.6 V, code 15, trim 31 (V) | 5.0 | | 4.68 | 4.68 |
-| largest g5v0d10v5 gate and drain-source voltage, same case (V) | 5.5, 10.5 | | 4.65, 4.33 | 4.33, 4.10 |
+| largest g5v0d10v5 gate and drain-source voltage, same case (V) | 5.5, 10.5 | | 4.65, 4.27 | 4.33, 4.04 |
 | largest voltage on a 1.8 V device, same case (V) | 1.98 | | 1.94 | 2.24 |
-| largest junction forward bias, same case, for the record (V) | | | 1.17 | 0.95 |
-| time for VOUT to stay within 10 mV after READY or a code step, goal (us) | 5 | 4.7 | 4.7 to 4.8 | 4.4 to 4.5 |
+| largest junction forward bias, same case, for the record (V) | | | 1.16 | 0.95 |
+| largest junction forward bias in steady pumping, same case (V) | 0.5 | | 0.38 | 0.32 |
+| time for VOUT to stay within 10 mV after READY or a code step, goal (us) | 5 | 4.7 to 4.8 | 4.8 to 4.9 | 4.4 to 4.5 |
 | current from VREF, largest code window (uA) | | 3.65 | 3.34 | 4.01 |
 
-The drawn blocks alone (`signoff/core.toml`, extracted, SIGNOFF PASS): DRC clean and LVS matched for both; the pump's voltage gain at VCLK 1.9 V and 20 uA is 0.961 (tt), 0.965 (ss_cold) and 0.955 (ff_hot), at least 0.94; the flying capacitors' difference under a 1% per 100 um gradient is 0 (common centroid); the smallest gap is as above. The pump is 249 x 357 um and clkgen 205 x 176 um.
+The drawn blocks alone (`signoff/core.toml`, extracted, SIGNOFF PASS): DRC clean and LVS matched for both; the pump's voltage gain at VCLK 1.9 V and 20 uA is 0.961 (tt), 0.965 (ss_cold) and 0.955 (ff_hot), at least 0.94; the flying capacitors' difference under a 1% per 100 um gradient is 0 (common centroid); the smallest gap is as above. The pump is 249 x 357 um and clkgen 235 x 176 um.
 
-One row is missed and stands in `signoff/pending` as out of reach after three recorded attempts (doc/attempts/), with its best figure of 2.24 V. At ff_hot, where VDDL is itself 1.98 V, every switching edge's overshoot past a rail reads over 1.98 V on some 1.8 V device, the kit's own inverter included. The pending list also gives the parts still open: the rail run at tt and 20 uA takes 140,554 time points and the core run at tt 96,994, against budgets of 110,000 and 75,000, start-up misses its 25 us goal by about 2 us, and the pump's junctions forward bias at enable. `.ci/run` prints each bench's simulation time and time points; this run took 12,422 s (207 min) of CPU on an 8-core machine, 2,230 s for the two sign-off runs, and 3,526,777 time points in all, of which the seven rail runs took 924,604.
+One row is missed and stands in `signoff/pending` as out of reach after three recorded attempts (doc/attempts/), with its best figure of 2.24 V. At ff_hot, where VDDL is itself 1.98 V, every switching edge's overshoot past a rail reads over 1.98 V on some 1.8 V device, the kit's own inverter included. The pending list also gives the parts still open: start-up misses its 25 us goal by 0.3 us at ss_cold and 2 uA after three recorded attempts, and the pump's junctions forward bias at enable (1.16 V at ss_cold), while in steady pumping they stay within 0.38 V. `.ci/run` prints each bench's simulation time and time points; this run took 9,339 s (156 min) of CPU on an 8-core machine, 1,710 s for the two sign-off runs, and 3,079,339 time points in all. The seven rail runs took 556,822, the rail at tt and 20 uA 85,644 against its budget of 110,000, and the core at tt 67,515 against 75,000.
 
 The search logic's own rows (Icarus and the OpenROAD flow, one run each, no corner):
 
@@ -79,11 +80,11 @@ The search logic's own rows (Icarus and the OpenROAD flow, one run each, no corn
 |---|---|---|
 | failed checks of the self-checking bench, RTL and netlist (738 cases each) | 0 | 0 |
 | outputs unknown after EN or pgood falls, RTL and netlist | 0 | 0 |
-| worst setup slack, slow and fast Liberty, 5% derate, routed (ns) | at least 0 | 8.42 |
-| worst hold slack, same (ns) | at least 0 | 0.156 |
+| worst setup slack, slow and fast Liberty, 5% derate, routed (ns) | at least 0 | 8.47 |
+| worst hold slack, same (ns) | at least 0 | 0.161 |
 | routing, antenna and DRC violations after detailed routing | 0 | 0 |
 
-The routed block is 61.6 x 61.6 um with 162 logic cells, its clock gated by EN and pgood through the kit's dlclkp. The rows of the model are not built yet.
+The routed block is 58.9 x 58.9 um with 140 logic cells from synthesis, its clock gated by EN and pgood through the kit's dlclkp. The rows of the model are not built yet.
 
 ![VOUT and READY at tt](doc/rail_tt.png)
 

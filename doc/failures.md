@@ -96,6 +96,9 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - With 5 us code windows after READY the rail's settle row read 14 to 24 mV (signoff sim, extracted pump and clkgen), because VOUT approaches each code with a time constant near 0.9 us. The settling sweep had read those steps as settled within 10 mV in 4.4 us, but it took the final level from the window's own last microsecond, which was still moving. Fix: windows of 6.5, 7, 7 and 6 us.
 - The core bench's old ripple span started 4 us after the load step, while VOUT still moved 1.5 mV in its first microsecond, so ripple read 8.99 mV against 7.56 mV settled (tt). Fix: the span starts 5 us after the step.
 - A core start with .ic on VOUT and VCLK read VCLK at 1.99 V in the first 0.5 us, and with .ic on VOUT and mid only the flying capacitors started from the operating point's charge and kicked VOUT to -4.55 V. Fix: .ic on VOUT, mid and the four top plates as they are with the clock low, and VCLK left to the operating point.
+- The rail deck's trtol of 10 never took effect: with the logic's event-driven models in the circuit ngspice holds trtol at 1. A copy of the rail with the logic replaced by ties ran its first 5 us in 2,810 time points at trtol 10 and 9,214 at trtol 1, and the same copy with one unconnected event-driven source added took 9,214 at trtol 10. Fix: chgtol 1e-12, which halved the time points over the first 5 us.
+- At reltol 2e-3 with chgtol 1e-12 the tt search ended at trim 18 where the reltol 1e-4 run ended at 17, because its last decision sits 0.8 mV from the threshold (tt, 20 uA, extracted pump and clkgen). Fix: reltol 1e-3, which ends at 17 and holds every figure within 0.83 mV of the reference at tt and ff_hot.
+- With T_START at 90 cycles drift8 read -15.8 mV at ss_cold and 20 uA, -12.0 mV at ss_cold and 2 uA and -5.9 mV at tt and 20 uA (signoff sim, extracted pump and clkgen), because VOUT still rang after its climb from 0 V. Fix: 95 cycles, where drift8 reads -0.9 to 3.4 mV.
 - Holding only the LDO's pass gate (and the Miller node) at its running level in the core bench's operating point drove VCLK to 2.75 V with the clock stopped, and VOUT swung to -4.77 V before it settled (tt). Fix: VCLK is held at its running level beside the gate, from the settled levels of the 8.5 us deck at each corner.
 - With the load step at 2.5 us the core bench's step check refused to measure at every corner: VCLK still crept by 0.4 to 0.6 mV over the microsecond before the step, against a VCLK response of about 4 mV that must stand ten times above it. Fix: start levels to 0.1 mV of the settled run and the step at 3 us. VOUT's level at 2 uA then reads 1.2 mV short of the 8.5 us deck's (tt), which load regulation carries.
 

@@ -1096,3 +1096,79 @@ C {devices/lab_pin.sym} 3180 880 0 0 {name=p331 lab=en_hb}
 C {devices/lab_pin.sym} 3220 910 0 1 {name=p332 lab=VSS}
 C {devices/lab_pin.sym} 3220 880 0 1 {name=p333 lab=VSS}
 T {off: ib_ldo open} 3270 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 560 0 0 {name=Mcapcur
+W=8
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 530 0 1 {name=p334 lab=VDD}
+C {devices/lab_pin.sym} 2780 560 0 0 {name=p335 lab=cur}
+C {devices/lab_pin.sym} 2820 590 0 1 {name=p336 lab=VDD}
+C {devices/lab_pin.sym} 2820 560 0 1 {name=p337 lab=VDD}
+T {ballast: keeps cur above VSS as pbias falls at enable} 2870 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 720 0 0 {name=Mcapnand1
+W=4
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 690 0 1 {name=p338 lab=VDD}
+C {devices/lab_pin.sym} 2780 720 0 0 {name=p339 lab=nand1}
+C {devices/lab_pin.sym} 2820 750 0 1 {name=p340 lab=VDD}
+C {devices/lab_pin.sym} 2820 720 0 1 {name=p341 lab=VDD}
+T {ballast: keeps the stack node above VSS as started falls} 2870 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 880 0 0 {name=Mcapnand2
+W=4
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 850 0 1 {name=p342 lab=VDD}
+C {devices/lab_pin.sym} 2780 880 0 0 {name=p343 lab=nand2}
+C {devices/lab_pin.sym} 2820 910 0 1 {name=p344 lab=VDD}
+C {devices/lab_pin.sym} 2820 880 0 1 {name=p345 lab=VDD}
+T {ballast, as nand1} 2870 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 1040 0 0 {name=Mcapnand3
+W=4
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 1010 0 1 {name=p346 lab=VDD}
+C {devices/lab_pin.sym} 2780 1040 0 0 {name=p347 lab=nand3}
+C {devices/lab_pin.sym} 2820 1070 0 1 {name=p348 lab=VDD}
+C {devices/lab_pin.sym} 2820 1040 0 1 {name=p349 lab=VDD}
+T {ballast, as nand1} 2870 1030 0 0 0.2 0.2 {}

@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R19
      - At every enable the pump's junctions forward bias, 1.17 V at ss_cold and 0.98 V at ff_hot, at the stage-1 PMOS drains in their n-well at VSS.
      - serious
-     - Open at start-up, listed in the pending list. The peak is the first rising edge of fb1, with fa2 in the same edge, at VCLK near 1.25 V. The flying capacitors are empty and the boost phase has already released, because at that VCLK the flying chain lags phib by about half a period. tb1 and ta2 follow their phases to 1.16 V above the VSS n-wells, mid reaches 0.97 V, and on the falling edges the output NMOS drains fall 0.89 and 0.81 V below their p-wells. Ordered boost phases, slower edges, a precharge and the stage-1 n-well at VDD each leave one of these above 0.5 V, and the n-well at VDD also puts 6.8 V from gate to bulk (doc/failures.md, pump). With ideal phases and a flying amplitude ramped from 0 V the output NMOS drains still reach 0.85 V at ss_cold and 0.55 V at ff_hot, because a cross-coupled NMOS conducts only a threshold below its gate, the other top plate, which sits at the stage output while that output lags. With those gates driven from VDD-swing boost latches the same ideal run stays within 0.46 V, so the fix is a change to both cells: a flying amplitude that starts near 0 V and boost latches on the output NMOS gates. In steady pumping clkgen's latch and shifter nodes dipped 0.72 V below VSS at every edge. Their tracks now run next to the PMOS row and each node has a ballast PMOS to VDD, and they stay within 0.38 V.
+     - Open at start-up, listed in the pending list. The peak is the first rising edge of fb1, with fa2 in the same edge, at VCLK near 1.25 V. The flying capacitors are empty and the boost phase has already released, because at that VCLK the flying chain lags phib by about half a period. tb1 and ta2 follow their phases to 1.16 V above the VSS n-wells, mid reaches 0.97 V, and on the falling edges the output NMOS drains fall 0.89 and 0.81 V below their p-wells. Ordered boost phases, slower edges, a precharge and the stage-1 n-well at VDD each leave one of these above 0.5 V, and the n-well at VDD also puts 6.8 V from gate to bulk (doc/failures.md, pump). With ideal phases and a flying amplitude ramped from 0 V the output NMOS drains still reach 0.85 V at ss_cold and 0.55 V at ff_hot, because a cross-coupled NMOS conducts only a threshold below its gate, the other top plate, which sits at the stage output while that output lags. With those gates driven from VDD-swing boost latches the same ideal run stays within 0.46 V, so the fix is a change to both cells: a flying amplitude that starts near 0 V and boost latches on the output NMOS gates. On the schematic that change needs a third part, a reference ramp in the LDO, because the pump cannot carry the charge of a faster rise of VCLK into the 100 pF load and its top plates then lag by up to 1 V. With the latches, pre-drivers on VDD with an NMOS pull-up beside the last PMOS, and the ramp at 0.24 V/us (ss_cold) and 0.37 V/us (ff_hot), the pump's and clkgen's junctions read 0.42 and 0.49 V from enable through steady pumping (stress testbench, schematic pump and clkgen, copies not kept). VOUT then reaches code 8's level about 3.5 us later at ss_cold. The change is not yet drawn. The bias cell's pgood stack and current detector also dipped 0.75 and 0.67 V below VSS at enable. Ballast PMOS to VDD on those nodes now hold them within 0.27 V. In steady pumping clkgen's latch and shifter nodes dipped 0.72 V below VSS at every edge. Their tracks now run next to the PMOS row and each node has a ballast PMOS to VDD, and they stay within 0.38 V.
      - ``stress_junction`` for the record (1.16 V at ss_cold, 0.95 V at ff_hot) and ``stress_junction_steady`` at most 0.5 V (0.38 and 0.32 V), signoff sim, extracted pump and clkgen.
    * - R20
      - off_vddl (52 to 914 nA) left out the logic. sar_ctrl ran in Icarus and drew nothing, while its flip-flops kept clocking with EN low. As kit transistors without a clock gate it drew 1.9 to 3.3 uA from VDDL.
@@ -234,7 +234,7 @@ Solver accuracy
 
 The rail and core decks are checked against copies of themselves at reltol 1e-4 with every other tolerance at its default, at tt and ff_hot and 20 uA, by ``make accuracy``. The bounds are 2 mV on means and 10% on ripple.
 
-The rail deck carries the logic as event-driven models, and with those in the circuit ngspice holds trtol at 1 whatever the deck sets: a copy of the rail with the logic replaced by ties ran its first 5 us in 2,810 time points at trtol 10 and 9,214 at trtol 1, and the same copy with one unconnected event-driven source added took exactly 9,214 at trtol 10 (tt, 20 uA). The deck is loosened through chgtol instead. At chgtol 1e-12 the charges of the transistors themselves no longer set the step, while the pump's, the LDO's and the load's capacitors still do, and the same 5 us took 4,498 time points. With reltol 2e-3 beside it the search ended one trim step higher at tt (trim 18 against the reference's 17), because its last decision there sits 0.8 mV from the threshold, so the deck runs at reltol 1e-3. The runs below are the rail deck as it now stands, on the clkgen before its ballast PMOS were added (extracted pump and clkgen), and the core deck as it now stands on the present circuit (signoff sim and the same decks at reltol 1e-4).
+The rail deck carries the logic as event-driven models, and with those in the circuit ngspice holds trtol at 1 whatever the deck sets: a copy of the rail with the logic replaced by ties ran its first 5 us in 2,810 time points at trtol 10 and 9,214 at trtol 1, and the same copy with one unconnected event-driven source added took exactly 9,214 at trtol 10 (tt, 20 uA). The deck is loosened through chgtol instead. At chgtol 1e-12 the charges of the transistors themselves no longer set the step, while the pump's, the LDO's and the load's capacitors still do, and the same 5 us took 4,498 time points. With reltol 2e-3 beside it the search ended one trim step higher at tt (trim 18 against the reference's 17), because its last decision there sits 0.8 mV from the threshold, so the deck runs at reltol 1e-3. The runs below are both decks as they now stand on the present circuit, extracted pump and clkgen (``make accuracy`` at cd0c5bc, which runs signoff sim on each deck and on a copy at reltol 1e-4).
 
 .. list-table::
    :header-rows: 1
@@ -250,37 +250,37 @@ The rail deck carries the logic as event-driven models, and with those in the ci
      - 19
      - 19
    * - error at codes 0, 15, 0 and 8 (mV)
-     - 18.47, 20.14, 20.03, 18.50
-     - 18.04, 20.16, 19.60, 18.42
-     - -1.83, -17.07, -0.75, -11.72
-     - -1.89, -16.25, -0.82, -10.98
+     - 18.10, 20.20, 19.63, 18.53
+     - 18.13, 20.45, 19.68, 18.77
+     - -2.68, -16.97, -1.33, -11.55
+     - -2.38, -16.27, -1.05, -11.08
    * - error at code 8 before trim (mV)
-     - 37.03
-     - 37.00
-     - 49.16
-     - 49.97
+     - 35.68
+     - 36.04
+     - 48.26
+     - 48.71
    * - drift of the period means in the last microsecond of each window (mV)
-     - 0.22, 1.03, 1.44, 2.75
-     - 0.25, 1.03, 1.53, 2.73
-     - 1.23, 0.19, 2.32, 1.28
-     - 1.28, 0.24, 2.36, 1.18
+     - 0.20, 1.20, 1.37, 3.03
+     - 0.18, 1.12, 1.37, 2.88
+     - 1.21, 0.19, 2.64, 1.48
+     - 1.27, 0.17, 2.62, 1.42
    * - drift before the first decision (mV)
-     - 1.15
-     - 1.26
-     - 0.92
-     - 0.92
+     - -0.86
+     - -0.74
+     - 3.16
+     - 3.21
    * - start-up (us)
-     - 26.48
-     - 26.48
-     - 26.67
-     - 26.67
+     - 24.49
+     - 24.49
+     - 24.68
+     - 24.68
    * - time points
-     - 88,367
-     - 804,643
-     - 85,046
-     - 728,313
+     - 85,644
+     - 768,103
+     - 82,394
+     - 698,638
 
-The rail's figures hold within 0.83 mV. The deck at reltol 2e-3 and chgtol 1e-12 (68,429 time points at tt) held within 1.45 mV at ff_hot but tipped the tt search, as above.
+The rail's figures hold within 0.70 mV, the largest being the error at code 15 at ff_hot. An earlier run of the same comparison on the clkgen before its ballast PMOS held within 0.83 mV. The deck at reltol 2e-3 and chgtol 1e-12 (68,429 time points at tt, on that earlier clkgen) held within 1.45 mV at ff_hot but tipped the tt search, as above.
 
 .. list-table::
    :header-rows: 1
@@ -292,41 +292,41 @@ The rail's figures hold within 0.83 mV. The deck at reltol 2e-3 and chgtol 1e-12
      - ff_hot, reltol 1e-4
    * - VOUT at 2 uA (V)
      - -4.28704
-     - -4.28631
+     - -4.28714
      - -4.28422
-     - -4.28468
+     - -4.28431
    * - VOUT at 20 uA (V)
      - -4.20595
-     - -4.20611
+     - -4.20593
      - -4.19340
-     - -4.19327
+     - -4.19334
    * - load regulation (mV)
      - 81.09
-     - 80.20
+     - 81.21
      - 90.82
-     - 91.41
+     - 90.96
    * - ripple over 10 us (mV)
      - 8.314
-     - 8.326
+     - 8.327
      - 8.271
-     - 8.245
+     - 8.276
    * - drift of the period means over the ripple span (mV)
      - 0.68
-     - 0.71
+     - 0.69
      - 0.60
-     - 0.58
+     - 0.59
    * - VOUT overshoot after the load step (%)
      - 4.88
-     - 5.15
+     - 4.89
      - 3.37
-     - 3.43
+     - 3.41
    * - time points
      - 67,515
-     - 148,468
+     - 148,533
      - 64,895
-     - 137,871
+     - 139,301
 
-The core's means hold within 0.89 mV and its ripple within 0.4%. The same deck at reltol 5e-4 held within 0.11 mV at tt on the clkgen before its ballast PMOS and took 75,654 time points, over the core run's budget of 75,000.
+The core's means hold within 0.14 mV and its ripple within 0.2%. An earlier reference run, recorded here before, read up to 0.89 mV apart from the same deck; why the two reference runs differ was not traced. The same deck at reltol 5e-4 held within 0.11 mV at tt on the clkgen before its ballast PMOS and took 75,654 time points, over the core run's budget of 75,000.
 
 Earlier studies
 ~~~~~~~~~~~~~~~

@@ -57,6 +57,7 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - The beta multiplier's current rose with temperature through the mobility, 0.69 uA at ss_cold and 1.68 uA at ff_hot, which starved the LDO at ss_cold. Fix: ib_ldo comes from VREF held across a 1.2 Mohm res_high_po by a small amplifier and follower, 0.93 to 1.07 uA. ib_cmp still comes from the beta multiplier.
 - The start-up pull-up was four 0.42/20 PMOS in series with their gates on en_hb. At the enable edge their channels formed from inner nodes with almost no capacitance, and the stress testbench read those nodes at -26 V, 27 V from gate to drain, at any solver tolerance. Fix: the long gates are held on at VSS and a 0.42/1 PMOS at the top switches the chain.
 - After the long gates were held on, the chain's inner nodes still read -23 V at the enable edge, because the top switch turned the chain's channels on at that edge. Fix: the chain stays on from VDD at all times and the switch sits below it, so that no long channel forms at the edge; the stress testbench then reads 4.94 V at most on any g5v0d10v5 gate.
+- At enable the inner nodes of the pgood gate's four-transistor stack (nand2 and nand3, either side of the device gated by started) fell 0.75 V below VSS at ss_cold, and the current detector's output cur 0.67 V, because started and pbias fall from VDD while those nodes float, and their gate capacitance pulls them down (stress testbench). Fix: a 4/1.5 PMOS from each stack node and an 8/2 PMOS from cur to VDD as ballast capacitance. Their junctions now read 0.27 V at most in the bias cell (xbias.xmlsn2, ss_cold), bias start-up moved by less than 0.03 us, the off currents kept their figures, and the rail at ss_cold kept its start-up and drift8 within 0.02 us and 0.02 mV (signoff sim of stress at ss_cold and ff_hot, bias_start and off_state at three corners, rail at ss_cold and both loads, extracted pump and clkgen).
 
 ## pump
 
@@ -69,6 +70,9 @@ Each entry gives what failed, its cause and the fix. All were seen on schematics
 - Engaging the boost from d2a1 instead of fa1 left the start-up forward bias at 1.11 to 1.15 V (a run of clkgen and pump alone with VCLK replayed from the stress testbench, not kept in the project). At VCLK 1.2 V the flying chain lags phib by half a period, so zb's window closes before the first pulse, and in steady pumping an engage ahead of the edge discharges the flying capacitor. Not kept.
 - Flying edges slowed by 500 ohm in series left 1.10 V on the first pulses and 0.83 V after, because the PMOS switch is off during the edge. A pull-down return ramped over 2 and 4 us left 1.14 V, because the first pulse still rises from 0 V. Not kept.
 - With ideal phases and the flying amplitude ramped from 0 V over 4 and 10 us, the output NMOS drains still fell 0.80 to 0.86 V below their p-wells at ss_cold (0.55 V at ff_hot), since a cross-coupled NMOS conducts only a threshold below the other top plate. Only gates driven from boost latches as well kept the run within 0.46 V. These runs of clkgen and pump alone are not kept in the project.
+
+- Driving the output NMOS gates from VDD-swing boost latches (complements of ba and bb from clkgen into stage 1, stage 2 coupled from the stage-1 gate nodes, restore pairs in each p-well) left the start-up forward bias at 1.19 V at ss_cold, because the first flying pulse still rose at VCLK near 1.2 V with empty capacitors. The pump's own junctions stayed within 0.25 V in steady pumping (stress testbench, schematic pump and clkgen, copies not kept in the project). This is one half of the fix, not kept alone.
+- With those latches, flying drivers whose pre-drivers run on VDD (an NMOS pull-up from VCLK beside the PMOS, so the flying amplitude follows VCLK from 0 V) and no change to the LDO, the start-up forward bias was 0.86 V at ss_cold. VOUT lagged its ideal level by up to 1 V, because the LDO raises VCLK at about 1 V/us and the pump cannot carry the charge that this asks of the 100 pF load. A reference ramp in the LDO (a second input device beside the reference input, its gate on a MIM capacitor charged from the LDO's bias mirror and cleared while disabled) at 0.8, 0.43 and 0.23 V/us gave 0.78, 0.57 and 0.57 V at ss_cold (schematic). The last two were set by a new effect: the VDD-swing edge of the last pre-driver kicked the flying phase 0.5 V above VCLK through the driver's gate capacitance while the top plate floated between its switches. Fix tried: the last pre-driver's PMOS at 45 um instead of 180 um, and the pull-up's gate taken from an inverter on the pre-driver, so that the pull-down holds the phase before the pull-up lets go. With the ramp at 0.24 V/us (ss_cold) and 0.37 V/us (ff_hot) the pump and clkgen junctions then stayed within 0.42 and 0.49 V from enable to steady pumping (schematic). VOUT took 7 us longer to reach -4.59 V at ss_cold, and about 3.5 us longer to reach code 8's level. Not yet drawn.
 
 ## lsdiv
 

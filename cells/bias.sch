@@ -1133,7 +1133,7 @@ C {devices/lab_pin.sym} 2820 690 0 1 {name=p338 lab=VDD}
 C {devices/lab_pin.sym} 2780 720 0 0 {name=p339 lab=nand1}
 C {devices/lab_pin.sym} 2820 750 0 1 {name=p340 lab=VDD}
 C {devices/lab_pin.sym} 2820 720 0 1 {name=p341 lab=VDD}
-T {ballast: keeps the stack node above VSS as started falls} 2870 710 0 0 0.2 0.2 {}
+T {ballast, as nand2; nand1 itself stayed above VSS} 2870 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 880 0 0 {name=Mcapnand2
 W=4
 L=1.5
@@ -1152,7 +1152,7 @@ C {devices/lab_pin.sym} 2820 850 0 1 {name=p342 lab=VDD}
 C {devices/lab_pin.sym} 2780 880 0 0 {name=p343 lab=nand2}
 C {devices/lab_pin.sym} 2820 910 0 1 {name=p344 lab=VDD}
 C {devices/lab_pin.sym} 2820 880 0 1 {name=p345 lab=VDD}
-T {ballast, as nand1} 2870 870 0 0 0.2 0.2 {}
+T {ballast: keeps the stack node above VSS as started falls} 2870 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 1040 0 0 {name=Mcapnand3
 W=4
 L=1.5
@@ -1171,4 +1171,4 @@ C {devices/lab_pin.sym} 2820 1010 0 1 {name=p346 lab=VDD}
 C {devices/lab_pin.sym} 2780 1040 0 0 {name=p347 lab=nand3}
 C {devices/lab_pin.sym} 2820 1070 0 1 {name=p348 lab=VDD}
 C {devices/lab_pin.sym} 2820 1040 0 1 {name=p349 lab=VDD}
-T {ballast, as nand1} 2870 1030 0 0 0.2 0.2 {}
+T {ballast, as nand2} 2870 1030 0 0 0.2 0.2 {}
